@@ -1,0 +1,26 @@
+Hoiru loop from power-down release
+.include spice/hoiru_analog.spice
+.option num_threads=1
+.options method=gear reltol=1e-4
+
+* SUPPLY AND PINS
+Vdd vdd 0 {vdd}
+Vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+Rpd pd_src pd 1k
+Vfref fref_src 0 pulse(0 {vdd} 0.3u 5n 5n {0.5/fref-5n} {1/fref})
+Rfref fref_src fref 1k
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 10k
+
+* MACRO AND COUNTER INPUT
+Xdut vdd 0 pd fref vref fptat hoiru_analog
+Cload fptat 0 10f
+
+.control
+save v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)
+tran 10n 140u
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)
+.endc
+.end

@@ -1,0 +1,26 @@
+Hoiru power-down current with fref running
+.include spice/hoiru_analog.spice
+.option num_threads=1
+.options method=gear reltol=1e-4
+
+* SUPPLY AND PINS
+Vdd vdd 0 {vdd}
+Vpd pd_src 0 {vdd}
+Rpd pd_src pd 1k
+Vfref fref_src 0 pulse(0 {vdd} 0.3u 5n 5n {0.5/fref-5n} {1/fref})
+Rfref fref_src fref 1k
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 10k
+
+* MACRO AND COUNTER INPUT
+Xdut vdd 0 pd fref vref fptat hoiru_analog
+Cload fptat 0 10f
+
+.control
+save i(vdd)
+tran 10n 31u
+set wr_singlescale
+set wr_vecnames
+wrdata pd.txt i(vdd)
+.endc
+.end

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from hoiru import benches, read_wrdata
+from hoiru.waves import MeasurementError
+
+HELD = "v(xdut.xvco.hold)"
+RELEASE = 1e-6          # pd falls at 1 us in every loop deck
+RAMP_END = 100e-6       # ptat_start supply ramp
+CS2 = 24 * 74.6e-15     # 24 cap_cmim units of 7 um x 7 um
+
+
+def setting(name):
+    value = os.environ.get("SIGNOFF_" + name)
+    if value is None:
+        raise MeasurementError(f"SIGNOFF_{name} is not set")
+    return float(value)
+
+
+def data(name):
+    return read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), name))
+
+
+def main(bench):
+    vdd, temp = setting("VDD"), setting("TEMP")
+    fref, vref = setting("FREF"), setting("VREF")
+    if bench == "loop":
+        wave = data("loop.txt")
+        figures = benches.loop_figures(wave, fref, vref, vdd, RELEASE, HELD)
+        start = RELEASE + benches.LOOP_WINDOW_DELAY
+        figures.update(benches.packet_figures(wave, vref, vdd, start, start + 64 / fref))
+    elif bench == "wakeup":
+        figures = benches.wakeup_figures(data("wakeup.txt"), fref, vref, vdd, RELEASE, HELD)
+    elif bench == "ptat_settle":
+        figures = benches.ptat_settle_figures(data("ptat.txt"), fref, temp, CS2, RELEASE)
+    elif bench == "ptat_start":
+        figures = benches.ptat_start_figures(data("ptat.txt"), fref, temp, CS2, RAMP_END)
+    elif bench == "supply":
+        step = 0.12
+        frequencies = {}
+        for label, supply in (("low", vdd - step), ("nom", vdd), ("high", vdd + step)):
+            wave = data(f"supply_{label}.txt")
+            frequencies[supply] = benches.loop_figures(wave, fref, vref, supply, RELEASE, HELD)["fptat_khz"]
+        figures = {"sens_pct_per_v": benches.supply_sensitivity(frequencies, vdd)}
+        figures.update({f"fptat_{label}_khz": frequencies[v] for label, v in
+                        (("low", vdd - step), ("nom", vdd), ("high", vdd + step))})
+    elif bench == "pd":
+        figures = {"ipd_na": benches.powerdown_current(data("pd.txt"), fref, 20e-6) * 1e9}
+    else:
+        raise MeasurementError(f"unknown bench {bench!r}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else "")
+    except MeasurementError as error:
+        print(f"no figure: {error}")
+        sys.exit(1)

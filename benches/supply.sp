@@ -1,0 +1,40 @@
+Hoiru fPTAT at three supplies
+.include spice/hoiru_analog.spice
+.option num_threads=1
+.options method=gear reltol=1e-4
+.param supply={vdd}
+.csparam nominal={vdd}
+
+* SUPPLY AND PINS
+Vdd vdd 0 {supply}
+Vpd pd_src 0 pwl(0 {supply} 1u {supply} 1.005u 0)
+Rpd pd_src pd 1k
+Vfref fref_src 0 pulse(0 {supply} 0.3u 5n 5n {0.5/fref-5n} {1/fref})
+Rfref fref_src fref 1k
+Vvref vref_src 0 {vref}
+Rvref vref_src vref 10k
+
+* MACRO AND COUNTER INPUT
+Xdut vdd 0 pd fref vref fptat hoiru_analog
+Cload fptat 0 10f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
+tran 10n 140u
+wrdata supply_nom.txt v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
+let low = nominal - 0.12
+alterparam supply = $&low
+reset
+save v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
+tran 10n 140u
+wrdata supply_low.txt v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
+let high = nominal + 0.12
+alterparam supply = $&high
+reset
+save v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
+tran 10n 140u
+wrdata supply_high.txt v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
+.endc
+.end

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit was designed, by reviewers who had no part in it and
+read only the specification and the plan. A second reading of the plan added two cases (S1 and
+S2). Every finding below was fixed in the plan or the circuit. No limit was eased.
+
+Severity is *high* where the fault alone breaks a row of the specification, *medium* where it eats
+most of a budget, and *low* where it only costs margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Short sg13_lv logic of both nonoverlap blocks and the ring leaks 70 to 150 nA at ff 85 C
+       1.32 V, and an fref buffer ahead of the pd gate adds crowbar current.
+     - high
+     - The lv logic sits behind sg13_hv headers opened by pd, outputs are held by sg13_hv pulls,
+       fref enters a gate with an sg13_hv device in series.
+     - ``pd`` bench, row ``powerdown_current``
+   * - R2
+     - Grounded long sg13_lv sinks still pass 2 to 7 % of their bias at ff 85 C with the pairs
+       biased at vref.
+     - high
+     - Every analog branch has a series sg13_hv cut (integrator tail, core header, vco).
+     - ``pd`` bench
+   * - R3
+     - sg13_lv Cs1 switches at Y leak 0.4 to 2 % of Iout at ff 85 C, 1.5 to 7 C low at 85 C
+       after trim.
+     - high
+     - The ph2 switch is sg13_hv. The ph1 switch is an sg13_lv pMOS in an n-well tied to Y.
+     - ``trim`` bench at ff, row ``temp_error``
+   * - R4
+     - An nMOS ph1 switch does not close at ss 0 C 1.08 V, and the shortfall of Cs1 follows vdd.
+     - high
+     - The pMOS of R3 closes with VSG = vref at any supply.
+     - ``supply`` bench at ss, row ``supply_sensitivity``
+   * - R5
+     - M1 as a plain diode has VDS near 3 VT at ff 85 C, which bends V(R) by 2 to 9 C.
+     - high
+     - The gate is driven from the top of M1's cascode by a thick-oxide follower, and M1 and M2
+       have nMOS cascodes with their own gate bias (see S2).
+     - ``ptat_settle`` prints VDS/VT of M1 and M2; ``trim`` at ff
+   * - R6
+     - An M1 at IC1 = 0.05 bends the trimmed line by over 1 C at 85 C.
+     - medium
+     - Replaced by our own sweep, see ``doc/failures.rst`` (the PSP pair does not follow the
+       ideal relation). The unit was chosen where the moderate-inversion bend cancels the
+       model's falling V(R)/T, about IC 0.15 and n_eff 1.11.
+     - ``trim`` bench at every corner; ``ptat_settle`` prints n_eff
+   * - R7
+     - With Cs2:Cs1 = 25:5 and top-plate parasitics the code falls under 1805.
+     - medium
+     - Cs2 is set from the simulated code with parasitics counted; with n_eff near 1.11 it is
+       24 units.
+     - ``loop`` bench at tt, row ``code_typ``
+   * - R8
+     - A Cs1 packet with no capacitor at Y kicks vctl off the steering pair's range and leaves a
+       residue on Y that changes with temperature.
+     - medium
+     - Cy at Y, 1.7 uA in the amplifier, and the steering pair fed from a ph2 track-and-hold.
+     - ``loop`` prints ``y_residue_mv`` and ``vctl_step_mv``; row ``wakeup``
+   * - R9
+     - A dead core or a railed integrator gives a flat record that passes the settling rows, or a
+       code inside the window.
+     - high
+     - Benches print no figure unless the circuit is seen working (Iptat within 25 %, mean Y
+       within 2 mV of vref, held vctl within 100 mV, window halves within 0.1 %).
+     - Faults ``dead_startup`` and ``swapped_integrator``
+   * - R10
+     - Cp with no upper bound makes the core's slow mode too slow for 20 us.
+     - medium
+     - Cp is 110 units, and the PTAT benches load every copy with its next-stage device.
+     - Rows ``settle_mismatch`` and ``startup`` at ss
+   * - R11
+     - valid stays high with an old code when fref stops or the core never starts.
+     - high
+     - valid only for a count from 1000 to 4094, and seq counts delivered codes.
+     - Logic bench (not built yet, listed in ``signoff/pending``)
+   * - N1
+     - At ff 85 C 1.32 V the ring's charge per cycle runs 22 to 28 % over Cs1 vref, and g falls
+       to 0.17 to 0.24.
+     - low
+     - Ring loads are cap_cmim units that follow Cs1 over the cap corners.
+     - ``wakeup`` at ff
+   * - N2
+     - The CI time count left out the wake-up runs and the mismatch samples.
+     - low
+     - Counted. The first loop run is timed.
+     - CI time in the README
+   * - S1
+     - The loop dies after a good reading. The count is cleared in the clk_ptat domain, so with
+       no fptat edges the old 1909 is copied again and passes as valid.
+     - high
+     - The count and the gate synchroniser are cleared asynchronously from the clk_ref domain
+       before each gate, and any out-of-range count clears valid. The logic bench stops clk_ptat
+       after a valid code.
+     - Logic bench (not built yet, listed in ``signoff/pending``)
+   * - S2
+     - The core's stack does not fit in 1.08 V at ss 0 C, and cascode gates on the follower input
+       leave M2 with about 1 VT at ff 85 C.
+     - high
+     - The nMOS cascodes have their own gate bias (a long diode on an Iptat copy), M1's and M2's
+       drains sit at 0.26 to 0.37 V, the follower is driven from the top of M1's cascode, and
+       the pMOS mirror uses a wide cascode on the mirror gate.
+     - ``ptat_settle`` at ss and ff, rows ``settle_mismatch`` and ``startup``

@@ -1,0 +1,35 @@
+Design failures
+===============
+
+Each entry is a failure seen in simulation, its cause and the fix.
+
+PTAT core loses its gate at ff 85 C
+-----------------------------------
+
+*Seen:* the first core, with 32u/2u units for M1 and M2, held V(R) at 56.6 mV at tt 27 C but at
+ff 85 C the common gate sat at 22 uV, M1's drain collapsed to 15 mV, Iptat rose to 192 nA and
+n_eff read 1.71 (standalone core deck with ideal clocks).
+
+*Cause:* the long-channel sg13_lv nMOS threshold is so low at ff 85 C that a unit sized for
+IC1 = 0.01 needs a gate about 60 mV below vss to carry Iptat. The gate cannot go there, so M1 is
+over-driven and its drain collapses to balance the mirror.
+
+*Fix:* a smaller W/L (8u/10u). The gate now sits at 61 mV at ff 85 C and 192 mV at ss 0 C.
+
+V(R) of the grounded-bulk pair is not proportional to T
+-------------------------------------------------------
+
+*Seen:* a DC pair (M1 and eight M2 units, drains at 0.25 V, currents forced PTAT) gave
+V(R) = n_eff VT ln 8 with n_eff falling from 1.053 at 0 C to 1.033 at 85 C for 32u/2u units, a
+trimmed error of -4.2 C at 85 C. K = 2 and K = 24 gave the same error, longer L less
+(-2.8 C at L = 8 um).
+
+*Cause:* in the kit's PSP model the weak-inversion current of a grounded-bulk device does not fall
+exactly as exp(-VS/VT), so n does not drop out as the plan assumed. The error acts as a fixed
+offset of about 4 mV in V(R).
+
+*Fix:* the moderate-inversion bend, which raises n_eff with temperature, is used against it.
+Sweeping W/L at L = 10 um gave trimmed errors of -0.3 to +0.7 C for 10u/10u and +0.3 to +1.0 C
+for 7u/10u at every corner, so the unit is 8u/10u (IC near 0.15, n_eff near 1.11). The plan's
+IC1 <= 0.01 rule was dropped for this reason, and Cs2 went from 26 to 24 units to keep the code
+in its window.

@@ -1,0 +1,178 @@
+import math
+
+import numpy as np
+
+from hoiru.frequency import (
+    crossings,
+    cycle_average,
+    last_outside,
+    settle_time,
+    window_frequency,
+)
+from hoiru.trim import temperature_errors
+from hoiru.waves import MeasurementError, column
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+LOOP_WINDOW_DELAY = 70e-6
+LOOP_WINDOW_CYCLES = 64
+WAKEUP_FINAL_DELAY = 100e-6
+WAKEUP_WINDOW_CYCLES = 8
+PTAT_FINAL_WINDOW = (60e-6, 80e-6)
+
+
+class NotWorking(MeasurementError):
+    """The circuit is not seen working, so no figure is printed."""
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def mean_between(time, signal, start, stop):
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"record {time[0]:.3g} to {time[-1]:.3g} s does not cover {start:.3g} to {stop:.3g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.interp(t, time, signal)
+    return float(np.trapezoid(v, t) / (stop - start))
+
+
+def rising_edges(data, node, vdd):
+    time = column(data, "time")
+    return crossings(time, column(data, node), vdd / 2, "rise")
+
+
+# LOOP
+
+def lock_checks(data, start, stop, vref, held):
+    """Mean y within 2 mV of vref and the held vctl within 100 mV of vref over the window."""
+    time = column(data, "time")
+    y = mean_between(time, column(data, "v(xdut.y)"), start, stop)
+    if abs(y - vref) > 2e-3:
+        raise NotWorking(f"mean y is {y:.4f} V, not within 2 mV of vref {vref} V")
+    hold = mean_between(time, column(data, held), start, stop)
+    if abs(hold - vref) > 0.1:
+        raise NotWorking(f"held vctl is {hold:.4f} V, not within 100 mV of vref {vref} V")
+    return y, hold
+
+
+def loop_figures(data, fref, vref, vdd, release, held):
+    edges = rising_edges(data, "v(fptat)", vdd)
+    start = release + LOOP_WINDOW_DELAY
+    stop = start + LOOP_WINDOW_CYCLES / fref
+    fptat = window_frequency(edges, start, LOOP_WINDOW_CYCLES, fref)
+    half = LOOP_WINDOW_CYCLES // 2
+    first = window_frequency(edges, start, half, fref)
+    second = window_frequency(edges, start + half / fref, half, fref)
+    if abs(first / second - 1) > 1e-3:
+        raise NotWorking(f"window halves differ: {first:.1f} Hz and {second:.1f} Hz")
+    y, hold = lock_checks(data, start, stop, vref, held)
+    time = column(data, "time")
+    supply = -mean_between(time, column(data, "i(vdd)"), start, stop)
+    return {
+        "code": 4096 * fptat / fref,
+        "fptat_khz": fptat / 1e3,
+        "active_uw": vdd * supply * 1e6,
+        "y_offset_mv": (y - vref) * 1e3,
+        "vctl_held_v": hold,
+    }
+
+
+def packet_figures(data, vref, vdd, start, stop):
+    """Residue of y at the end of each ph1 and the step of vctl across each packet."""
+    time = column(data, "time")
+    y = column(data, "v(xdut.y)")
+    vctl = column(data, "v(xdut.vctl)")
+    ends = crossings(time, column(data, "v(xdut.php1)"), vdd / 2, "fall")
+    ends = ends[(ends > start) & (ends < stop)]
+    if len(ends) < 4:
+        raise MeasurementError(f"only {len(ends)} ph1 phases between {start:.3g} and {stop:.3g} s")
+    residue = np.interp(ends, time, y) - vref
+    steps = np.abs(np.diff(np.interp(ends, time, vctl)))
+    return {
+        "y_residue_mv": float(np.max(np.abs(residue)) * 1e3),
+        "vctl_step_mv": float(np.mean(steps) * 1e3),
+    }
+
+
+def wakeup_figures(data, fref, vref, vdd, release, held):
+    edges = rising_edges(data, "v(fptat)", vdd)
+    final_start = release + WAKEUP_FINAL_DELAY
+    final = window_frequency(edges, final_start, LOOP_WINDOW_CYCLES, fref)
+    lock_checks(data, final_start, final_start + LOOP_WINDOW_CYCLES / fref, vref, held)
+    period = 1 / fref
+    last_start = final_start + (LOOP_WINDOW_CYCLES - WAKEUP_WINDOW_CYCLES) * period
+    # windows that open before the ring's first edge count as unsettled
+    first = max(1, math.ceil((edges[0] - release) / period + 1e-9))
+    ends, values = [], []
+    for k in range(first, int(round((last_start - release) / period)) + 1):
+        start = release + k * period
+        ends.append(start + WAKEUP_WINDOW_CYCLES * period)
+        values.append(window_frequency(edges, start, WAKEUP_WINDOW_CYCLES, fref))
+    wakeup = settle_time(np.array(ends), np.array(values), final, 0.01, release)
+    return {"wakeup_us": wakeup * 1e6, "final_khz": final / 1e3}
+
+
+# PTAT GENERATOR
+
+def ptat_final(data, fref, temp_c, cs2, origin):
+    """Per-cycle Iptat and its final value, checked against fREF*Cs2*VT*ln 8 within 25 %."""
+    time = column(data, "time")
+    iptat = column(data, "iptat")
+    period = 1 / fref
+    stop = origin + PTAT_FINAL_WINDOW[1]
+    ends, means = cycle_average(time, iptat, period, origin, stop)
+    final = mean_between(time, iptat, origin + PTAT_FINAL_WINDOW[0], stop)
+    expected = fref * cs2 * thermal_voltage(temp_c) * math.log(8)
+    if not (0.75 * expected <= final <= 1.25 * expected):
+        raise NotWorking(f"final Iptat {final * 1e9:.2f} nA is not within 25 % of {expected * 1e9:.2f} nA")
+    return ends, means, final
+
+
+def ptat_settle_figures(data, fref, temp_c, cs2, release):
+    ends, means, final = ptat_final(data, fref, temp_c, cs2, release)
+    time = column(data, "time")
+    start, stop = (release + t for t in PTAT_FINAL_WINDOW)
+    vt = thermal_voltage(temp_c)
+    vr = mean_between(time, column(data, "v(xdut.r)"), start, stop)
+    vd1 = mean_between(time, column(data, "v(xdut.d1)"), start, stop)
+    vd2 = mean_between(time, column(data, "v(xdut.d2)"), start, stop)
+    return {
+        "settle_us": last_outside(ends, means, final, 0.01, release) * 1e6,
+        "iptat_na": final * 1e9,
+        "n_eff": vr / (vt * math.log(8)),
+        "vds_m1_vt": vd1 / vt,
+        "vds_m2_vt": (vd2 - vr) / vt,
+    }
+
+
+def ptat_start_figures(data, fref, temp_c, cs2, ramp_end):
+    ends, means, final = ptat_final(data, fref, temp_c, cs2, ramp_end)
+    return {
+        "start_us": last_outside(ends, means, final, 0.01, ramp_end) * 1e6,
+        "iptat_na": final * 1e9,
+    }
+
+
+# SUPPLY AND POWER-DOWN
+
+def supply_sensitivity(frequencies, vdd):
+    """Largest abs(f(V)/f(vdd) - 1)/abs(V - vdd) in %/V over the other supplies."""
+    if vdd not in frequencies:
+        raise MeasurementError(f"no frequency at the nominal supply {vdd} V")
+    others = [v for v in frequencies if v != vdd]
+    if not others:
+        raise MeasurementError("no supply other than the nominal one")
+    nominal = frequencies[vdd]
+    return max(abs(frequencies[v] / nominal - 1) / abs(v - vdd) * 100 for v in others)
+
+
+def powerdown_current(data, fref, start):
+    time = column(data, "time")
+    return -mean_between(time, column(data, "i(vdd)"), start, start + 10 / fref)
+
+
+# TRIM
+
+def trim_errors(codes):
+    return temperature_errors(codes, trim_temp=27.0)

@@ -1,0 +1,169 @@
+.subckt ptat_core vdd vss pd pdb phr1 phr2 iptat_int iptat_vco ibias_int ibias_vco
+
+* POWER-DOWN HEADER
+XMH vddc pd vdd vdd sg13_hv_pmos w=4u l=0.45u        ; under 5 mV drop at 1 uA, ss 0 C
+
+* SUBTHRESHOLD PAIR
+* M2 is eight repeated units so that each draws its own mismatch. The 8u/10u unit (IC near 0.15) is
+* chosen so that its moderate-inversion bend cancels the falling V(R)/T of deeper units, and the gate
+* stays 75 mV above vss at ff 85 C.
+XM1 d1 g vss vss sg13_lv_nmos w=8u l=10u
+XM2a d2 g r vss sg13_lv_nmos w=8u l=10u
+XM2b d2 g r vss sg13_lv_nmos w=8u l=10u
+XM2c d2 g r vss sg13_lv_nmos w=8u l=10u
+XM2d d2 g r vss sg13_lv_nmos w=8u l=10u
+XM2e d2 g r vss sg13_lv_nmos w=8u l=10u
+XM2f d2 g r vss sg13_lv_nmos w=8u l=10u
+XM2g d2 g r vss sg13_lv_nmos w=8u l=10u
+XM2h d2 g r vss sg13_lv_nmos w=8u l=10u
+
+* NMOS CASCODES
+* Their gate has its own bias, so d1 and d2 sit near 0.25 V at every corner and the follower's
+* level shift does not eat M2's drain voltage.
+XMC1 a1 vbc d1 vss sg13_lv_nmos w=16u l=1u           ; weak inversion, low VGS
+XMC2 vpg vbc d2 vss sg13_lv_nmos w=16u l=1u
+XMB vbc vbc vss vss sg13_lv_nmos w=0.5u l=40u        ; VGS 0.3 to 0.4 V at Iptat, sets d1 and d2
+
+* GATE DRIVE
+* A thick-oxide follower lifts a1 above g by 0.4 to 0.65 V. Its load M3 is a diode from g that
+* needs no headroom, because g sits under 0.1 V at ff 85 C.
+XMF vddc a1 g vss sg13_hv_nmos w=2u l=1u
+XM3 g g vss vss sg13_lv_nmos w=2u l=10u              ; a quarter of M1
+
+* PMOS MIRROR
+* Unit 1u/10u carries Iptat/5. The wide 0.5u-long cascode shares the mirror gate, so the unit's own
+* drain sits one VSG difference (0.1 to 0.2 V) below vddc.
+XP1a p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP1b p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP1c p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP1d p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP1e p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XPC1 a1 vpg p1a vdd sg13_lv_pmos w=8u l=0.5u
+XP2a p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP2b p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP2c p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP2d p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP2e p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XPC2 vpg vpg p2a vdd sg13_lv_pmos w=8u l=0.5u    ; mirror diode taken at the cascode drain
+
+* CASCODE BIAS BRANCH
+XP3a p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP3b p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP3c p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP3d p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XP3e p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XPC3 vbc vpg p3a vdd sg13_lv_pmos w=8u l=0.5u
+
+* SWITCHED-CAPACITOR RESISTOR
+* Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 24 units, because n_eff
+* of the chosen pair is near 1.1 and 26 units would put the code over 1995.
+XSR cs2 phr1 r vss sg13_hv_nmos w=1u l=0.45u
+XSG cs2 phr2 vss vss sg13_hv_nmos w=1u l=0.45u
+XCs2_1 cs2 vss cap_cmim w=7u l=7u
+XCs2_2 cs2 vss cap_cmim w=7u l=7u
+XCs2_3 cs2 vss cap_cmim w=7u l=7u
+XCs2_4 cs2 vss cap_cmim w=7u l=7u
+XCs2_5 cs2 vss cap_cmim w=7u l=7u
+XCs2_6 cs2 vss cap_cmim w=7u l=7u
+XCs2_7 cs2 vss cap_cmim w=7u l=7u
+XCs2_8 cs2 vss cap_cmim w=7u l=7u
+XCs2_9 cs2 vss cap_cmim w=7u l=7u
+XCs2_10 cs2 vss cap_cmim w=7u l=7u
+XCs2_11 cs2 vss cap_cmim w=7u l=7u
+XCs2_12 cs2 vss cap_cmim w=7u l=7u
+XCs2_13 cs2 vss cap_cmim w=7u l=7u
+XCs2_14 cs2 vss cap_cmim w=7u l=7u
+XCs2_15 cs2 vss cap_cmim w=7u l=7u
+XCs2_16 cs2 vss cap_cmim w=7u l=7u
+XCs2_17 cs2 vss cap_cmim w=7u l=7u
+XCs2_18 cs2 vss cap_cmim w=7u l=7u
+XCs2_19 cs2 vss cap_cmim w=7u l=7u
+XCs2_20 cs2 vss cap_cmim w=7u l=7u
+XCs2_21 cs2 vss cap_cmim w=7u l=7u
+XCs2_22 cs2 vss cap_cmim w=7u l=7u
+XCs2_23 cs2 vss cap_cmim w=7u l=7u
+XCs2_24 cs2 vss cap_cmim w=7u l=7u
+
+* HOLD CAPACITOR
+* Cp is 110 units of the same array (8.2 pF), drawn here as eleven ten-unit plates of equal area.
+XCp1 r vss cap_cmim w=22.14u l=22.14u
+XCp2 r vss cap_cmim w=22.14u l=22.14u
+XCp3 r vss cap_cmim w=22.14u l=22.14u
+XCp4 r vss cap_cmim w=22.14u l=22.14u
+XCp5 r vss cap_cmim w=22.14u l=22.14u
+XCp6 r vss cap_cmim w=22.14u l=22.14u
+XCp7 r vss cap_cmim w=22.14u l=22.14u
+XCp8 r vss cap_cmim w=22.14u l=22.14u
+XCp9 r vss cap_cmim w=22.14u l=22.14u
+XCp10 r vss cap_cmim w=22.14u l=22.14u
+XCp11 r vss cap_cmim w=22.14u l=22.14u
+
+* START-UP
+* While s is low the injectors lift a1 and vbc. A one-unit copy of Iptat then charges s, which turns
+* them off with VSG = 0, so they draw nothing once the core runs. The unit on s keeps it low
+* against coupling during a slow supply ramp.
+XMS1 a1 s vddc vdd sg13_hv_pmos w=0.5u l=2u
+XMS2 vbc s vddc vdd sg13_hv_pmos w=0.5u l=2u
+XPS ps vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XPCS s vpg ps vdd sg13_lv_pmos w=8u l=0.5u
+XCs s vss cap_cmim w=7u l=7u
+
+* OUTPUT COPIES
+* iptat_int (5 units, 1.0 Iptat) into Y of the integrator
+XQ1a q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ1b q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ1c q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ1d q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ1e q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQC1 iptat_int vpg q1a vdd sg13_lv_pmos w=8u l=0.5u
+* iptat_vco (3 units, 0.6 Iptat) feed-forward ring current
+XQ2a q2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ2b q2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ2c q2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQC2 iptat_vco vpg q2a vdd sg13_lv_pmos w=8u l=0.5u
+* ibias_vco (4 units, 0.8 Iptat) steering pair tail
+XQ3a q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ3b q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ3c q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ3d q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQC3 ibias_vco vpg q3a vdd sg13_lv_pmos w=8u l=0.5u
+* ibias_int (5 units, 1.0 Iptat) integrator amplifier bias
+XQ4a q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ4b q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ4c q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ4d q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQ4e q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
+XQC4 ibias_int vpg q4a vdd sg13_lv_pmos w=8u l=0.5u
+
+* POWER-DOWN PULLS
+XKP vpg pdb vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+XKG g pd vss vss sg13_hv_nmos w=0.5u l=0.45u
+XKA a1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u
+XKB vbc pd vss vss sg13_hv_nmos w=0.5u l=0.45u
+XKS s pd vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* WIRE LOADS
+Cw_vddc vddc vss 2f
+Cw_d1 d1 vss 1f
+Cw_d2 d2 vss 1f
+Cw_g g vss 2f
+Cw_r r vss 2f
+Cw_a1 a1 vss 1f
+Cw_vbc vbc vss 1f
+Cw_vpg vpg vss 2f
+Cw_p1a p1a vss 1f
+Cw_p2a p2a vss 1f
+Cw_p3a p3a vss 1f
+Cw_cs2 cs2 vss 2f
+Cw_s s vss 1f
+Cw_ps ps vss 1f
+Cw_q1a q1a vss 1f
+Cw_q2a q2a vss 1f
+Cw_q3a q3a vss 1f
+Cw_q4a q4a vss 1f
+Cw_iptat_int iptat_int vss 2f
+Cw_iptat_vco iptat_vco vss 2f
+Cw_ibias_int ibias_int vss 2f
+Cw_ibias_vco ibias_vco vss 2f
+
+.ends ptat_core
