@@ -7,6 +7,7 @@ Hoiru integrator amplifier loop gain
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 Rpdb vdd pdb 1k
+Cpdb pdb 0 100f
 Vvref vref_src 0 {vref}
 Rvref vref_src vref 10k
 Bbias vdd ibias i=105n*(temper+273.15)/300.15

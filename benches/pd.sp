@@ -1,12 +1,13 @@
 Hoiru power-down current with fref running
 .include spice/hoiru_analog.spice
 .option num_threads=1
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-16
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}
 Vpd pd_src 0 {vdd}
 Rpd pd_src pd 1k
+Cpd pd 0 100f
 Vfref fref_src 0 pulse(0 {vdd} 0.3u 5n 5n {0.5/fref-5n} {1/fref})
 Rfref fref_src fref 1k
 Vvref vref_src 0 {vref}

@@ -1,13 +1,15 @@
 Hoiru PTAT generator settling from power-down release
 .option num_threads=1
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}
 Vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 Rpd pd_src pd 1k
+Cpd pd 0 100f
 Vpdb pdb_src 0 pwl(0 0 1u 0 1.005u {vdd})
 Rpdb pdb_src pdb 1k
+Cpdb pdb 0 100f
 Vfref fref_src 0 pulse(0 {vdd} 0.3u 5n 5n {0.5/fref-5n} {1/fref})
 Rfref fref_src fref 1k
 

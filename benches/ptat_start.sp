@@ -1,6 +1,6 @@
 Hoiru PTAT generator start-up on a slow supply ramp
 .option num_threads=1
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 
 * SUPPLY AND PINS
 * pd stays low, and pdb and the fref swing follow the supply, so the core must start by itself
@@ -8,7 +8,9 @@ Hoiru PTAT generator start-up on a slow supply ramp
 Vdd vdd 0 pwl(0 0 100u {vdd})
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
+Cpd pd 0 100f
 Rpdb vdd pdb 1k
+Cpdb pdb 0 100f
 Vclock clock 0 pulse(0 1 0.3u 5n 5n {0.5/fref-5n} {1/fref})
 Bfref fref_src 0 v=v(vdd)*v(clock)
 Rfref fref_src fref 1k

@@ -1,7 +1,7 @@
 Hoiru fPTAT at three supplies
 .include spice/hoiru_analog.spice
 .option num_threads=1
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-16
 .param supply={vdd}
 .csparam nominal={vdd}
 
@@ -9,6 +9,7 @@ Hoiru fPTAT at three supplies
 Vdd vdd 0 {supply}
 Vpd pd_src 0 pwl(0 {supply} 1u {supply} 1.005u 0)
 Rpd pd_src pd 1k
+Cpd pd 0 100f
 Vfref fref_src 0 pulse(0 {supply} 0.3u 5n 5n {0.5/fref-5n} {1/fref})
 Rfref fref_src fref 1k
 Vvref vref_src 0 {vref}

@@ -18,6 +18,7 @@ LOOP_WINDOW_CYCLES = 64
 WAKEUP_FINAL_DELAY = 100e-6
 WAKEUP_WINDOW_CYCLES = 8
 PTAT_FINAL_WINDOW = (60e-6, 80e-6)
+DESIGN_N_EFF = 1.11     # n_eff of the 8u/10u pair, from the DC pair sweep
 
 
 class NotWorking(MeasurementError):
@@ -116,14 +117,14 @@ def wakeup_figures(data, fref, vref, vdd, release, held):
 # PTAT GENERATOR
 
 def ptat_final(data, fref, temp_c, cs2, origin):
-    """Per-cycle Iptat and its final value, checked against fREF*Cs2*VT*ln 8 within 25 %."""
+    """Per-cycle Iptat and its final value, checked against fREF*Cs2*n_eff*VT*ln 8 within 25 %."""
     time = column(data, "time")
     iptat = column(data, "iptat")
     period = 1 / fref
     stop = origin + PTAT_FINAL_WINDOW[1]
     ends, means = cycle_average(time, iptat, period, origin, stop)
     final = mean_between(time, iptat, origin + PTAT_FINAL_WINDOW[0], stop)
-    expected = fref * cs2 * thermal_voltage(temp_c) * math.log(8)
+    expected = fref * cs2 * DESIGN_N_EFF * thermal_voltage(temp_c) * math.log(8)
     if not (0.75 * expected <= final <= 1.25 * expected):
         raise NotWorking(f"final Iptat {final * 1e9:.2f} nA is not within 25 % of {expected * 1e9:.2f} nA")
     return ends, means, final

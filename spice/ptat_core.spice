@@ -26,9 +26,11 @@ XMB vbc vbc vss vss sg13_lv_nmos w=0.5u l=40u        ; VGS 0.3 to 0.4 V at Iptat
 
 * GATE DRIVE
 * A thick-oxide follower lifts a1 above g by 0.4 to 0.65 V. Its load M3 is a diode from g that
-* needs no headroom, because g sits under 0.1 V at ff 85 C.
-XMF vddc a1 g vss sg13_hv_nmos w=2u l=1u
-XM3 g g vss vss sg13_lv_nmos w=2u l=10u              ; a quarter of M1
+* needs no headroom, because g sits under 0.1 V at ff 85 C. M3 is twice M1, because it alone pulls
+* down the 5 pF of the pair's gates when the start-up releases a1.
+XMF vddc a1 g vss sg13_hv_nmos w=8u l=1u
+XM3a g g vss vss sg13_lv_nmos w=8u l=10u
+XM3b g g vss vss sg13_lv_nmos w=8u l=10u
 
 * PMOS MIRROR
 * Unit 1u/10u carries Iptat/5. The wide 0.5u-long cascode shares the mirror gate, so the unit's own
@@ -85,18 +87,14 @@ XCs2_23 cs2 vss cap_cmim w=7u l=7u
 XCs2_24 cs2 vss cap_cmim w=7u l=7u
 
 * HOLD CAPACITOR
-* Cp is 110 units of the same array (8.2 pF), drawn here as eleven ten-unit plates of equal area.
+* Cp is 60 units of the same array (4.5 pF), drawn here as six ten-unit plates of equal area. With
+* 110 units the core rang for 19 us at ss 0 C after release, with 60 units it settles in 12 us.
 XCp1 r vss cap_cmim w=22.14u l=22.14u
 XCp2 r vss cap_cmim w=22.14u l=22.14u
 XCp3 r vss cap_cmim w=22.14u l=22.14u
 XCp4 r vss cap_cmim w=22.14u l=22.14u
 XCp5 r vss cap_cmim w=22.14u l=22.14u
 XCp6 r vss cap_cmim w=22.14u l=22.14u
-XCp7 r vss cap_cmim w=22.14u l=22.14u
-XCp8 r vss cap_cmim w=22.14u l=22.14u
-XCp9 r vss cap_cmim w=22.14u l=22.14u
-XCp10 r vss cap_cmim w=22.14u l=22.14u
-XCp11 r vss cap_cmim w=22.14u l=22.14u
 
 * START-UP
 * While s is low the injectors lift a1 and vbc. A one-unit copy of Iptat then charges s, which turns
@@ -141,6 +139,7 @@ XKG g pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKA a1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKB vbc pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKS s pd vss vss sg13_hv_nmos w=0.5u l=0.45u
+XKR r pd vss vss sg13_hv_nmos w=0.5u l=0.45u         ; wake from an empty Cp
 
 * WIRE LOADS
 Cw_vddc vddc vss 2f

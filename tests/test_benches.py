@@ -1,0 +1,162 @@
+import math
+
+import numpy as np
+import pytest
+
+from hoiru import benches
+from hoiru.waves import MeasurementError
+
+VREF = 0.6
+VDD = 1.2
+FREF = 1e6
+RELEASE = 1e-6
+HELD = "v(xdut.xvco.hold)"
+
+
+def loop_record(square_wave, frequency, y_offset=0.0, hold=VREF, stop=140e-6, supply_current=5e-6):
+    time, fptat, _, _ = square_wave(frequency, stop=stop)
+    return {
+        "time": time,
+        "v(fptat)": fptat,
+        "v(xdut.y)": np.full_like(time, VREF + y_offset),
+        "v(xdut.vctl)": np.full_like(time, VREF),
+        HELD: np.full_like(time, hold),
+        "i(vdd)": np.full_like(time, -supply_current),
+    }
+
+
+# LOOP
+
+def test_loop_code_and_power(square_wave):
+    data = loop_record(square_wave, 466.7e3)
+    figures = benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD)
+    assert figures["code"] == pytest.approx(4096 * 0.4667, rel=1e-4)
+    assert figures["fptat_khz"] == pytest.approx(466.7, rel=1e-4)
+    assert figures["active_uw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_loop_code_doubles_with_frequency(square_wave):
+    low = benches.loop_figures(loop_record(square_wave, 300e3), FREF, VREF, VDD, RELEASE, HELD)
+    high = benches.loop_figures(loop_record(square_wave, 600e3), FREF, VREF, VDD, RELEASE, HELD)
+    assert high["code"] / low["code"] == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_loop_refuses_y_away_from_vref(square_wave, offset):
+    with pytest.raises(benches.NotWorking, match="mean y"):
+        benches.loop_figures(loop_record(square_wave, 466.7e3, y_offset=offset), FREF, VREF, VDD, RELEASE, HELD)
+
+
+def test_loop_refuses_railed_hold(square_wave):
+    with pytest.raises(benches.NotWorking, match="held vctl"):
+        benches.loop_figures(loop_record(square_wave, 466.7e3, hold=VDD), FREF, VREF, VDD, RELEASE, HELD)
+
+
+def test_loop_refuses_drifting_frequency(approach_edges):
+    # a clock still moving 1 % across the window is not locked
+    edges = approach_edges(440e3, 460e3, 60e-6, 0.0, 150e-6)
+    time = np.sort(np.concatenate((edges, edges + 1e-6)))
+    fptat = np.tile([VDD, 0.0], len(edges))[: len(time)]
+    time = np.concatenate(([0.0], time))
+    fptat = np.concatenate(([0.0], fptat))
+    data = {"time": time, "v(fptat)": fptat, "v(xdut.y)": np.full_like(time, VREF),
+            HELD: np.full_like(time, VREF), "i(vdd)": np.zeros_like(time)}
+    with pytest.raises(benches.NotWorking, match="halves"):
+        benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD)
+
+
+def test_loop_refuses_stopped_clock(square_wave):
+    data = loop_record(square_wave, 466.7e3, stop=100e-6)
+    data["time"] = np.append(data["time"], 140e-6)
+    for name in data:
+        if name != "time":
+            data[name] = np.append(data[name], data[name][-1])
+    with pytest.raises(MeasurementError):
+        benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD)
+
+
+def test_loop_missing_vector(square_wave):
+    data = loop_record(square_wave, 466.7e3)
+    del data[HELD]
+    with pytest.raises(MeasurementError, match="hold"):
+        benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD)
+
+
+# WAKE-UP
+
+def wakeup_record(edges, stop):
+    # high for 0.2 us after each rise, with 1 ns edges
+    time = np.sort(np.concatenate(([0.0], edges, edges + 1e-9, edges + 0.2e-6, edges + 0.2e-6 + 1e-9, [stop])))
+    level = np.zeros_like(time)
+    for edge in edges:
+        level[(time >= edge + 1e-9) & (time <= edge + 0.2e-6)] = VDD
+    return {"time": time, "v(fptat)": level, "v(xdut.y)": np.full_like(time, VREF),
+            HELD: np.full_like(time, VREF)}
+
+
+@pytest.mark.parametrize("start", [300e3, 650e3])
+def test_wakeup_time_of_exponential_approach(approach_edges, start):
+    final, tau = 466.7e3, 3e-6
+    edges = approach_edges(start, final, tau, RELEASE, 175e-6)
+    figures = benches.wakeup_figures(wakeup_record(edges, 175e-6), FREF, VREF, VDD, RELEASE, HELD)
+    # the 8-cycle average settles to 1 % a little after ln(|start/final - 1|/0.01) tau
+    expected = tau * math.log(abs(start / final - 1) / 0.01) + 8e-6
+    assert figures["final_khz"] == pytest.approx(466.7, rel=1e-4)
+    assert expected - 4e-6 < figures["wakeup_us"] * 1e-6 < expected + 2e-6
+
+
+# PTAT GENERATOR
+
+def ptat_record(final, tau, stop, temp_c=27.0):
+    time = np.linspace(0.0, stop, 40001)
+    after = np.maximum(time - RELEASE, 0.0)
+    iptat = final * (1 - np.exp(-after / tau))
+    vt = benches.thermal_voltage(temp_c)
+    return {"time": time, "iptat": iptat, "v(xdut.r)": np.full_like(time, 1.1 * vt * math.log(8)),
+            "v(xdut.d1)": np.full_like(time, 0.3), "v(xdut.d2)": np.full_like(time, 0.32)}
+
+
+def test_ptat_settle_time_and_neff():
+    cs2 = 24 * 74.6e-15
+    final = FREF * cs2 * benches.thermal_voltage(27.0) * math.log(8) * 1.1
+    figures = benches.ptat_settle_figures(ptat_record(final, 2e-6, 82e-6), FREF, 27.0, cs2, RELEASE)
+    # last 1 us cycle whose mean is 1 % off: exp(-t/tau) about 1 %, 9.2 us
+    assert 8e-6 < figures["settle_us"] * 1e-6 < 11e-6
+    assert figures["n_eff"] == pytest.approx(1.1, rel=1e-6)
+    assert figures["vds_m1_vt"] == pytest.approx(0.3 / benches.thermal_voltage(27.0), rel=1e-6)
+    assert figures["vds_m2_vt"] < figures["vds_m1_vt"]
+
+
+def test_ptat_dead_core_gives_no_figure():
+    cs2 = 24 * 74.6e-15
+    with pytest.raises(benches.NotWorking, match="25 %"):
+        benches.ptat_settle_figures(ptat_record(1e-12, 2e-6, 82e-6), FREF, 27.0, cs2, RELEASE)
+
+
+# SUPPLY
+
+@pytest.mark.parametrize("order", [(1.08, 1.2, 1.32), (1.32, 1.2, 1.08)])
+def test_supply_picks_larger_side_in_both_orders(order):
+    values = {1.08: 99.0, 1.2: 100.0, 1.32: 100.5}
+    frequencies = {v: values[v] for v in order}
+    assert benches.supply_sensitivity(frequencies, 1.2) == pytest.approx(1.0 / 0.12, rel=1e-9)
+
+
+def test_supply_needs_nominal():
+    with pytest.raises(MeasurementError):
+        benches.supply_sensitivity({1.08: 1.0, 1.32: 1.0}, 1.2)
+
+
+# POWER-DOWN
+
+def test_powerdown_current_mean():
+    time = np.linspace(0, 31e-6, 3101)
+    current = np.where(time < 20e-6, -1e-3, -50e-9)
+    data = {"time": time, "i(vdd)": current}
+    assert benches.powerdown_current(data, FREF, 20.5e-6) == pytest.approx(50e-9, rel=1e-9)
+
+
+def test_powerdown_record_too_short():
+    time = np.linspace(0, 25e-6, 101)
+    with pytest.raises(MeasurementError, match="cover"):
+        benches.powerdown_current({"time": time, "i(vdd)": np.zeros_like(time)}, FREF, 20e-6)
