@@ -76,7 +76,8 @@ most of a budget, and *low* where it only costs margin.
    * - R10
      - Cp with no upper bound makes the core's slow mode too slow for 20 us.
      - medium
-     - Cp is 110 units, and the PTAT benches load every copy with its next-stage device.
+     - The PTAT benches load every copy with its next-stage device. Simulation showed the
+       opposite trend to the plan's (``doc/failures.rst``), so Cp is 60 units.
      - Rows ``settle_mismatch`` and ``startup`` at ss
    * - R11
      - valid stays high with an old code when fref stops or the core never starts.

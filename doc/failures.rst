@@ -33,3 +33,43 @@ Sweeping W/L at L = 10 um gave trimmed errors of -0.3 to +0.7 C for 10u/10u and 
 for 7u/10u at every corner, so the unit is 8u/10u (IC near 0.15, n_eff near 1.11). The plan's
 IC1 <= 0.01 rule was dropped for this reason, and Cs2 went from 26 to 24 units to keep the code
 in its window.
+
+Integrator gain of 27 to 32 dB
+------------------------------
+
+*Seen:* the first amplifier, an sg13_lv nMOS pair with an sg13_lv pMOS mirror, gave 27 dB at tt,
+28 dB at ss and 23 dB at ff in the ``integrator_ac`` deck, and a DC sweep showed a 33 mV
+systematic offset.
+
+*Cause:* the pMOS diode sat at 0.79 V below vdd, which left the diode-side nMOS with 30 mV of
+VDS. With wider pMOS the gain still stopped near 34 dB, because the long sg13_lv nMOS has gm/gds
+under 70 in weak inversion (``tables/gmid_sg13_lv_nmos_*.csv``).
+
+*Fix:* an sg13_lv pMOS pair (gm/gds over 400) with an sg13_hv nMOS mirror of L = 4 um. The gain is
+now 46 to 49 dB with a phase margin near 90 degrees, and the offset is under 1 mV.
+
+ngspice stops with "timestep too small" at node pd
+--------------------------------------------------
+
+*Seen:* 4 to 5 of 20 mismatch samples of ``ptat_settle`` stopped at a random fref edge with
+"Timestep too small ... trouble with node pd", and some loop decks did the same at pd release.
+Other solver settings moved the failure to another sample.
+
+*Cause:* not found. The node named is only the first that did not converge. A 100 fF pin load on pd
+and rshunt alone did not cure it.
+
+*Fix:* ``chgtol=1e-16`` with ``rshunt=1e12`` in every deck. Five failing samples then ran, and all
+20 samples at ss 0 C passed. rshunt adds at most 1 pA per volt on each node.
+
+Core rings for 29 us after release
+----------------------------------
+
+*Seen:* at ss 0 C the first core reached 1 % of its final Iptat only 29 us after pd release, with
+a 7 us plateau at -45 % and an overshoot of +29 %.
+
+*Cause:* once the start-up released a1, only M3 (a quarter of M1) pulled down the 5 pF of the
+pair's gates, and Cp of 110 units made the remaining ring slow and lightly damped. R also woke
+from whatever Cp held in power-down.
+
+*Fix:* M3 is twice M1, the follower is 8u wide, R is pulled to vss in power-down, and Cp is 60
+units. The core now settles in 12 us at ss 0 C and at ff 85 C.

@@ -1,8 +1,11 @@
 .subckt nonoverlap vdd vss pd clk ph1 ph1b ph2 ph2b
 
 * POWER-DOWN HEADER
+* The switched supply needs its own reservoir. With only wire capacitance it collapsed at every
+* clock edge and ngspice stopped with "timestep too small" at node pd.
 XMhead vddl pd vdd vdd sg13_hv_pmos w=4u l=0.45u        $ ph1 rise 1.2 ns into 15 fF at ss 0 C 1.08 V, 0.04 nA off at ff 85 C
 Cw_vddl vddl vss 1f
+XCdec vddl vss cap_cmim w=7u l=7u                     $ local reservoir behind the header
 
 * INPUT GATE
 XMinp clkb clk vddl vdd sg13_lv_pmos w=0.15u l=0.13u    $ min size, crowbar on 5 ns clk edges

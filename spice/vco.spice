@@ -3,8 +3,10 @@
 * POWER-DOWN HEADERS
 XMha vddr pd vdd vdd sg13_hv_pmos w=2u l=0.45u          $ ring and bias supply, 0.2 nA off at ff 85 C for the whole vco
 Cw_vddr vddr vss 1f
+XCdecr vddr vss cap_cmim w=7u l=7u                    $ local reservoir behind the header
 XMhd vddd pd vdd vdd sg13_hv_pmos w=2u l=0.45u          $ buffer supply, fptat rise 2.5 ns at ss 0 C 1.08 V
 Cw_vddd vddd vss 1f
+XCdecd vddd vss cap_cmim w=7u l=7u                    $ local reservoir behind the header
 
 * TRACK AND HOLD
 XMtp2 php2b php2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u    $ min size, drives one switch gate
