@@ -5,6 +5,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from hoiru import benches, read_wrdata
+from hoiru.trim import typical_temperature
 from hoiru.waves import MeasurementError
 
 HELD = "v(xdut.xvco.hold)"
@@ -32,6 +33,7 @@ def main(bench):
         figures = benches.loop_figures(wave, fref, vref, vdd, RELEASE, HELD)
         start = RELEASE + benches.LOOP_WINDOW_DELAY
         figures.update(benches.packet_figures(wave, vref, vdd, start, start + 64 / fref))
+        figures["temperature_c"] = typical_temperature(figures["code"])
     elif bench == "wakeup":
         figures = benches.wakeup_figures(data("wakeup.txt"), fref, vref, vdd, RELEASE, HELD)
     elif bench == "ptat_settle":

@@ -3,8 +3,8 @@ Hoiru PTAT generator start-up on a slow supply ramp
 .options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
 
 * SUPPLY AND PINS
-* pd stays low, and pdb and the fref swing follow the supply, so the core must start by itself
-* during the ramp
+* pd stays low, and pdb, the fref swing and the 0.6 V at Y follow the supply, so the core must
+* start by itself during the ramp. The run starts from all nodes at 0 V (uic), as after a power-up.
 Vdd vdd 0 pwl(0 0 100u {vdd})
 Vpd pd_src 0 0
 Rpd pd_src pd 1k
@@ -21,14 +21,14 @@ Xdut vdd 0 pd pdb phr1 phr2 iptat_int iptat_vco ibias_int ibias_vco ptat_core
 
 * NEXT-STAGE LOADS
 Vmeas iptat_int y_node 0
-Vy y_node 0 0.6
+By y_node 0 v=0.6*v(vdd)/{vdd}
 XLint ibias_int ibias_int 0 0 sg13_lv_nmos w=1u l=4u
 XLff iptat_vco iptat_vco 0 0 sg13_lv_nmos w=1u l=4u
 XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=4u
 
 .control
 save i(vmeas)
-tran 10n 182u
+tran 10n 182u uic
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames
