@@ -1,6 +1,6 @@
 Hoiru PTAT generator settling from power-down release
 .option num_threads=1
-.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}

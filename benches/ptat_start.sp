@@ -1,6 +1,6 @@
 Hoiru PTAT generator start-up on a slow supply ramp
 .option num_threads=1
-.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13
 
 * SUPPLY AND PINS
 * pd stays low, and pdb, the fref swing and the 0.6 V at Y follow the supply, so the core must

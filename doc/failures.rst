@@ -58,8 +58,13 @@ Other solver settings moved the failure to another sample.
 *Cause:* not found. The node named is only the first that did not converge. A 100 fF pin load on pd
 and rshunt alone did not cure it.
 
-*Fix:* ``chgtol=1e-16`` with ``rshunt=1e12`` in every deck. Five failing samples then ran, and all
-20 samples at ss 0 C passed. rshunt adds at most 1 pA per volt on each node.
+*Fix, in part:* ``chgtol=1e-16`` with ``rshunt=1e12`` in every deck let five failing samples run,
+and all 20 samples at ss 0 C passed. Loop decks still stopped now and then (ff 85 C at 68 us, tt
+55 C at 119 us), so every switched supply behind a power-down header got a one-unit cap_cmim
+reservoir, and the decks use ``abstol=1e-13``. The tt 55 C deck then ran through, as did
+``vntol=1e-7`` or ``chgtol=1e-17`` in its place, while ``itl4=100`` did not help. rshunt adds at
+most 1 pA per volt on each node. Because the cause is not known, a loop deck can still stop in
+this way, which fails its row rather than passing it.
 
 Core rings for 29 us after release
 ----------------------------------
