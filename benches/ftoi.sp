@@ -1,6 +1,6 @@
 Hoiru ftoi charge and leakage of Y
 .option num_threads=1
-.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13 vntol=1e-5
 
 * SUPPLY AND PINS
 * Y is held at vref through an ammeter, and fPTAT comes from a clock at 466 kHz through 1 kOhm

@@ -1,6 +1,6 @@
 Hoiru PTAT generator start-up on a slow supply ramp
 .option num_threads=1
-.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13 vntol=1e-5
 
 * SUPPLY AND PINS
 * pd stays low, and pdb, the fref swing and the 0.6 V at Y follow the supply, so the core must
@@ -23,8 +23,8 @@ Xdut vdd 0 pd pdb phr1 phr2 iptat_int iptat_vco ibias_int ibias_vco ptat_core
 Vmeas iptat_int y_node 0
 By y_node 0 v=0.6*v(vdd)/{vdd}
 XLint ibias_int ibias_int 0 0 sg13_lv_nmos w=1u l=4u
-XLff iptat_vco iptat_vco 0 0 sg13_lv_nmos w=1u l=4u
-XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=1u l=4u
+XLff iptat_vco iptat_vco 0 0 sg13_lv_nmos w=0.15u l=8u
+XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 
 .control
 save i(vmeas)

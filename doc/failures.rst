@@ -61,10 +61,11 @@ and rshunt alone did not cure it.
 *Fix, in part:* ``chgtol=1e-16`` with ``rshunt=1e12`` in every deck let five failing samples run,
 and all 20 samples at ss 0 C passed. Loop decks still stopped now and then (ff 85 C at 68 us, tt
 55 C at 119 us), so every switched supply behind a power-down header got a one-unit cap_cmim
-reservoir, and the decks use ``abstol=1e-13``. The tt 55 C deck then ran through, as did
-``vntol=1e-7`` or ``chgtol=1e-17`` in its place, while ``itl4=100`` did not help. rshunt adds at
-most 1 pA per volt on each node. Because the cause is not known, a loop deck can still stop in
-this way, which fails its row rather than passing it.
+reservoir and the decks use ``abstol=1e-13``. That still left four loop decks stopped. pd sits at
+0 V behind 1 kOhm, so its Newton tolerance is vntol alone (1 uV) while the gate currents of some
+twenty devices act on it, and ``vntol=1e-5`` let the failing decks run through. rshunt adds at most
+1 pA per volt on each node. Because this cause is inferred, a deck can still stop in this way,
+which fails its row rather than passing it.
 
 Core rings for 29 us after release
 ----------------------------------
@@ -76,5 +77,18 @@ a 7 us plateau at -45 % and an overshoot of +29 %.
 pair's gates, and Cp of 110 units made the remaining ring slow and lightly damped. R also woke
 from whatever Cp held in power-down.
 
-*Fix:* M3 is twice M1, the follower is 8u wide, R is pulled to vss in power-down, and Cp is 60
-units. The core now settles in 12 us at ss 0 C and at ff 85 C.
+*Fix:* M3 is twice M1, the follower is 8u wide and Cp is 60 units. The core now settles in 15 us
+at ss 0 C. A pull of R to vss in power-down cut this to 12 us but opened the leak below, so it
+was taken out.
+
+Power-down current of 134 nA at ff 85 C
+---------------------------------------
+
+*Seen:* the ``pd`` bench read 133.9 nA at ff 85 C 1.32 V against the limit of 100 nA, 127.5 nA of
+it in the core (found by a separate review run, then reproduced by the bench).
+
+*Cause:* in power-down vpg is pulled to vdd, and vpg is also the drain of M2's cascode. The low
+threshold of the long sg13_lv nMOS let the cascode and the eight M2 units conduct with their gates
+at 0 V, and the pull of R to vss closed the path.
+
+*Fix:* the pull on R was removed, so R floats up until M2 is off. The bench now reads 7.9 nA.

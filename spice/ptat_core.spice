@@ -139,7 +139,6 @@ XKG g pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKA a1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKB vbc pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKS s pd vss vss sg13_hv_nmos w=0.5u l=0.45u
-XKR r pd vss vss sg13_hv_nmos w=0.5u l=0.45u         ; wake from an empty Cp
 
 * WIRE LOADS
 Cw_vddc vddc vss 2f
