@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed once before any circuit was designed, by reviewers who had no part in it and
 read only the specification and the plan. A second reading of the plan added two cases (S1 and
-S2). Every finding below was fixed in the plan or the circuit. No limit was eased.
+S2). The first circuits changed the plan (core unit, Cp, Cs2, integrator amplifier, header
+reservoirs), and that change was reviewed the same way, with its own simulations (C1 to C3).
+Every finding below was fixed in the plan or the circuit, or is listed in ``signoff/pending``. No
+limit was eased.
 
 Severity is *high* where the fault alone breaks a row of the specification, *medium* where it eats
 most of a budget, and *low* where it only costs margin.
@@ -111,3 +114,21 @@ most of a budget, and *low* where it only costs margin.
        drains sit at 0.26 to 0.37 V, the follower is driven from the top of M1's cascode, and
        the pMOS mirror uses a wide cascode on the mirror gate.
      - ``ptat_settle`` at ss and ff, rows ``settle_mismatch`` and ``startup``
+   * - C1
+     - Power-down current at ff 85 C 1.32 V is 134 nA, 127.5 nA of it through M2's cascode and
+       the eight M2 units into the pull on R, because the long sg13_lv nMOS conducts at VGS = 0.
+     - high
+     - The pull on R was removed (``doc/failures.rst``).
+     - ``pd`` bench, row ``powerdown_current``
+   * - C2
+     - y sits Iptat/gm above vref at the end of ph1 (4.65, 4.98 and 5.30 mV at 0, 27 and 55 C,
+       tt), which reads about -0.4 C at 85 C after trim, over the plan's 0.3 C for the amplifier.
+     - low
+     - Not fixed in the first cut. A second stage or a larger tail would divide it. Listed in
+       ``signoff/pending``.
+     - ``loop`` prints ``y_residue_mv``; ``trim`` at every corner
+   * - C3
+     - The PTAT benches loaded iptat_vco and ibias_vco with 1u/4u diodes, not the vco's 0.15u/8u.
+     - low
+     - The benches use the vco's diodes.
+     - ``ptat_settle``, ``ptat_start``

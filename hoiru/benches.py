@@ -109,7 +109,9 @@ def wakeup_figures(data, fref, vref, vdd, release, held):
     for k in range(first, int(round((last_start - release) / period)) + 1):
         start = release + k * period
         ends.append(start + WAKEUP_WINDOW_CYCLES * period)
-        values.append(window_frequency(edges, start, WAKEUP_WINDOW_CYCLES, fref))
+        # a window holding under two edges has a ring far from final, so it reads as 0 Hz
+        inside = np.count_nonzero((edges >= start) & (edges <= ends[-1]))
+        values.append(window_frequency(edges, start, WAKEUP_WINDOW_CYCLES, fref) if inside >= 2 else 0.0)
     wakeup = settle_time(np.array(ends), np.array(values), final, 0.01, release)
     return {"wakeup_us": wakeup * 1e6, "final_khz": final / 1e3}
 

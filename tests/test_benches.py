@@ -160,3 +160,15 @@ def test_powerdown_record_too_short():
     time = np.linspace(0, 25e-6, 101)
     with pytest.raises(MeasurementError, match="cover"):
         benches.powerdown_current({"time": time, "i(vdd)": np.zeros_like(time)}, FREF, 20e-6)
+
+
+def test_wakeup_counts_sparse_early_windows_as_unsettled(approach_edges):
+    # the ring starts slow: edges 10 us apart for the first 30 us, then the final frequency
+    final = 466.7e3
+    early = np.arange(2e-6, 32e-6, 10e-6)
+    late = 32e-6 + np.arange(0, 175e-6 - 32e-6, 1 / final)
+    edges = np.concatenate((early, late[1:]))
+    figures = benches.wakeup_figures(wakeup_record(edges, 175e-6), FREF, VREF, VDD, RELEASE, HELD)
+    # the first clean window opens on the first fREF edge after the late edge at 34.14 us (35 us)
+    # and closes 8 us later, 42 us after the release at 1 us
+    assert figures["wakeup_us"] == pytest.approx(42.0, abs=1.0)
