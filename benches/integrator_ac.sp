@@ -43,7 +43,16 @@ let amp_db = db(v(vctl)/v(y_amp))
 meas ac dc_gain_db find amp_db at=1
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_ugf find loop_phase when loop_db=0 fall=1
+meas ac phase_dc find loop_phase at=1
 let pm_deg = 180 + phase_ugf
+* A loop whose gain starts near 180 degrees feeds back positively, and an amplifier railed at its
+* operating point (under 20 dB) regulates nothing, so neither has a margin.
+if abs(phase_dc) > 90
+  let pm_deg = 0
+end
+if dc_gain_db < 20
+  let pm_deg = 0
+end
 let ugf_khz = ugf/1e3
 print dc_gain_db pm_deg ugf_khz
 .endc

@@ -150,7 +150,12 @@ def ptat_settle_figures(data, fref, temp_c, cs2, release):
 
 
 def ptat_start_figures(data, fref, temp_c, cs2, ramp_end):
-    ends, means, final = ptat_final(data, fref, temp_c, cs2, ramp_end)
+    try:
+        ends, means, final = ptat_final(data, fref, temp_c, cs2, ramp_end)
+    except NotWorking:
+        # a core that never reached its current reads as unsettled over the whole record
+        time = column(data, "time")
+        return {"start_us": (time[-1] - ramp_end) * 1e6}
     return {
         "start_us": last_outside(ends, means, final, 0.01, ramp_end) * 1e6,
         "iptat_na": final * 1e9,

@@ -172,3 +172,10 @@ def test_wakeup_counts_sparse_early_windows_as_unsettled(approach_edges):
     # the first clean window opens on the first fREF edge after the late edge at 34.14 us (35 us)
     # and closes 8 us later, 42 us after the release at 1 us
     assert figures["wakeup_us"] == pytest.approx(42.0, abs=1.0)
+
+
+def test_ptat_start_dead_core_reads_unsettled_over_the_record():
+    cs2 = 24 * 74.6e-15
+    record = ptat_record(1e-12, 2e-6, 182e-6)
+    figures = benches.ptat_start_figures(record, FREF, 27.0, cs2, 100e-6)
+    assert figures == {"start_us": pytest.approx(82.0)}
