@@ -32,7 +32,28 @@ device tables (`doc/tables.rst`).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (estimated wire loads, no layout yet), from
+`signoff run signoff/hoiru.toml` run on 2026-12-22 at 23:45 UTC. Rows marked open are listed with
+their reasons in `signoff/pending`.
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| code_typ | 1805 to 1995 | 1911.6 | tt 27 C | met |
+| code_85c | 1805 to 4095 | 2278.7 (ss); no figure at tt and ff | all, 85 C | open: ngspice stops |
+| temp_error | +-2.5 C | no figure | all, 1.2 V | open: ngspice stops |
+| wakeup | at most 50 us | 32 us (tt), 26 us (ss); no figure at ff | all | open: ngspice stops |
+| settle_mismatch | at most 20 us | 15 to 16 us, 20 samples | ss 0 C 1.08 V | met |
+| startup | at most 20 us | 0 us | all | met |
+| integrator_stability | at least 45 deg | 89.4 to 90.2 deg (gain 46 to 49 dB) | all | met |
+| supply_sensitivity | at most 2 %/V | no figure | all | open: ngspice stops |
+| powerdown_current | at most 100 nA | 7.9 nA | ff 85 C 1.32 V | met |
+| active_power | at most 20 uW | 4.13 uW | tt 27 C | met |
+| model, logic and flow rows | | not built yet | | open |
+
+Other figures from the same run: fPTAT 466.7 kHz at tt 27 C, Iptat 106.7 nA at ss 0 C and
+115.3 nA at ff 85 C, n_eff 1.10 to 1.13 over the mismatch samples, VDS of M1 and M2 at 11.3 and
+8.8 VT at ss 0 C. An earlier trim run at tt (2026-12-22, 22:40 UTC) read codes 1743.38, 1911.53 and
+2089.18 at 0, 27 and 55 C, which is +0.60 C at 0 C and -0.11 C at 55 C after the 27 C trim.
 
 ## Use
 
