@@ -8,7 +8,7 @@ all: loop
 
 # LOOP AT TYPICAL
 loop:
-	signoff sim signoff/hoiru.toml loop --corner $(CORNER)
+	signoff sim signoff/hoiru.toml loop --corner $(CORNER) --at temp=27
 
 # DEVICE TABLES
 tables:
