@@ -88,7 +88,7 @@ XCs2_24 cs2 vss cap_cmim w=7u l=7u
 
 * HOLD CAPACITOR
 * Cp is 60 units of the same array (4.5 pF), drawn here as six ten-unit plates of equal area. With
-* 110 units the core rang for 19 us at ss 0 C after release, with 60 units it settles in 12 us.
+* 110 units the core rang for 19 us at ss 0 C after release, with 60 units it settles in 15 us.
 XCp1 r vss cap_cmim w=22.14u l=22.14u
 XCp2 r vss cap_cmim w=22.14u l=22.14u
 XCp3 r vss cap_cmim w=22.14u l=22.14u
