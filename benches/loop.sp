@@ -17,9 +17,11 @@ Rvref vref_src vref 10k
 Xdut vdd 0 pd fref vref fptat hoiru_analog
 Cload fptat 0 10f
 
+* The step is capped at 1 ns. A longer step that lands on a fast ring or clock edge can turn
+* every PSP device's operating point into NaN, and ngspice then stops with "timestep too small".
 .control
 save v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)
-tran 10n 140u
+tran 10n 140u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)

@@ -19,23 +19,25 @@ Rvref vref_src vref 10k
 Xdut vdd 0 pd fref vref fptat hoiru_analog
 Cload fptat 0 10f
 
+* The step is capped at 1 ns. A longer step that lands on a fast ring or clock edge can turn
+* every PSP device's operating point into NaN, and ngspice then stops with "timestep too small".
 .control
 set wr_singlescale
 set wr_vecnames
 save v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
-tran 10n 140u
+tran 10n 140u 0 1n
 wrdata supply_nom.txt v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
 let low = nominal - 0.12
 alterparam supply = $&low
 reset
 save v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
-tran 10n 140u
+tran 10n 140u 0 1n
 wrdata supply_low.txt v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
 let high = nominal + 0.12
 alterparam supply = $&high
 reset
 save v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
-tran 10n 140u
+tran 10n 140u 0 1n
 wrdata supply_high.txt v(fptat) v(xdut.y) v(xdut.xvco.hold) i(vdd)
 .endc
 .end
