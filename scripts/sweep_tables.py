@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import concurrent.futures
-import datetime
 import math
 import os
 import pathlib
@@ -359,8 +358,6 @@ def write_table(path, comment, columns, rows):
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     TABLES.mkdir(parents=True, exist_ok=True)
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
             folders = list(pool.map(run_corner, CORNERS))
@@ -376,7 +373,7 @@ def main():
             rows = np.concatenate(blocks)
             comment = (f"{device} at {corner['name']} (mos_{corner['process']}), W = {WIDTH:g} um, "
                        f"|VDS| = {corner['vdd'] / 2:g} V, pMOS values are magnitudes, "
-                       f"gm and gds by numpy.gradient of the DC sweep; run {stamp}")
+                       f"gm and gds by numpy.gradient of the DC sweep")
             write_table(TABLES / f"gmid_{device}_{corner['name']}.csv", comment,
                         ["L_um", "VGS_V", "IDW_A_per_um", "gmID_per_V", "gm_gds"], rows.tolist())
         summary += figures
@@ -385,14 +382,13 @@ def main():
     write_table(TABLES / "summary.csv",
                 f"W = {WIDTH:g} um; vth_V at constant current ID = 100 nA * W/L with |VDS| = vdd/2; "
                 "ioff at VGS = 0 and |VDS| = vdd; gmID_weak at ID/W = 10 nA/um and n = 1/(gmID_weak * kT/q); "
-                "n_peak from the peak gm/ID; idw_90pct where gm/ID falls to 90 % of its peak; pMOS values are magnitudes; "
-                f"run {stamp}",
+                "n_peak from the peak gm/ID; idw_90pct where gm/ID falls to 90 % of its peak; pMOS values are magnitudes",
                 ["device", "corner", "L_um", "vth_V", "ioff_A_per_um", "gmID_weak_per_V", "n",
                  "gmID_peak_per_V", "n_peak", "idw_90pct_A_per_um"], summary)
     write_table(TABLES / "inverter_delay.csv",
                 "sg13_lv inverters driven by an identical stage with the same load; starve_nA = 0 is a plain "
                 f"inverter, otherwise both rails are starved by L = {STARVE_L:g} um, W = {STARVE_W:g} um "
-                f"mirrors; delays at vdd/2; run {stamp}",
+                "mirrors; delays at vdd/2",
                 ["corner", "starve_nA", "L_um", "Wn_um", "Wp_um", "load_fF", "tpd_rise_ns", "tpd_fall_ns"],
                 delays)
     print(f"sweep_tables: wrote {len(CORNERS) * len(DEVICES)} gm/ID tables, summary.csv and "
