@@ -32,15 +32,27 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = float(os.environ["SIGNOFF_FREF"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    codes = {}
-    for temp_c in TEMPERATURES:
-        name = f"trim_{temp_c:g}C"
+    names = {temp_c: f"trim_{temp_c:g}C" for temp_c in TEMPERATURES}
+    for temp_c, name in names.items():
         with open(os.path.join(work, name + ".sp"), "w") as deck:
             deck.write(loop_deck(temp_c, name + ".txt"))
-        with open(os.path.join(work, name + ".log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise MeasurementError(f"ngspice failed at {temp_c:g} C, see {name}.log")
+
+    # The four temperatures run side by side, one ngspice thread each.
+    runs = {}
+    for temp_c, name in names.items():
+        log = open(os.path.join(work, name + ".log"), "w")
+        runs[temp_c] = (subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=work, stdout=log,
+                                         stderr=subprocess.STDOUT), log)
+    failed = []
+    for temp_c, (run, log) in runs.items():
+        if run.wait() != 0:
+            failed.append(f"{temp_c:g} C")
+        log.close()
+    if failed:
+        raise MeasurementError(f"ngspice failed at {', '.join(failed)}, see the trim_*.log files")
+
+    codes = {}
+    for temp_c, name in names.items():
         wave = read_wrdata(os.path.join(work, name + ".txt"))
         codes[temp_c] = benches.loop_figures(wave, fref, vref, vdd, RELEASE, HELD)["code"]
         print(f"code_{temp_c:g}c = {codes[temp_c]:.2f}")
