@@ -38,6 +38,10 @@ def main(bench):
         figures = benches.wakeup_figures(data("wakeup.txt"), fref, vref, vdd, RELEASE, HELD)
     elif bench == "ptat_settle":
         figures = benches.ptat_settle_figures(data("ptat.txt"), fref, temp, CS2, RELEASE)
+    elif bench == "ptat_late_fref":
+        figures = benches.ptat_late_figures(data("ptat.txt"), fref, vdd, temp, CS2, RELEASE)
+    elif bench == "loop_fref_dropout":
+        figures = benches.dropout_figures(data("dropout.txt"), fref, vref, vdd, HELD)
     elif bench == "ptat_start":
         figures = benches.ptat_start_figures(data("ptat.txt"), fref, temp, CS2, RAMP_END)
     elif bench == "supply":

@@ -27,11 +27,11 @@ XLff iptat_vco iptat_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 
 .control
-save i(vmeas)
+save v(vdd) i(vmeas)
 tran 10n 182u uic
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames
-wrdata ptat.txt iptat
+wrdata ptat.txt iptat v(vdd)
 .endc
 .end

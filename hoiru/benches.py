@@ -17,6 +17,9 @@ LOOP_WINDOW_DELAY = 70e-6
 LOOP_WINDOW_CYCLES = 64
 WAKEUP_FINAL_DELAY = 100e-6
 WAKEUP_WINDOW_CYCLES = 8
+DROPOUT_FINAL_DELAY = 60e-6
+DROPOUT_MIN_CYCLES = 10
+DROPOUT_START_NODE = "v(xdut.xcore.s)"
 PTAT_FINAL_WINDOW = (60e-6, 80e-6)
 DESIGN_N_EFF = 1.11     # n_eff of the 8u/10u pair, from the DC pair sweep
 
@@ -96,24 +99,69 @@ def packet_figures(data, vref, vdd, start, stop):
     }
 
 
-def wakeup_figures(data, fref, vref, vdd, release, held):
-    edges = rising_edges(data, "v(fptat)", vdd)
-    final_start = release + WAKEUP_FINAL_DELAY
+def recovery_time(edges, origin, final_start, fref):
+    """Time from origin to the end of the first 8-cycle window after which every window stays
+    within 1 % of fPTAT over the 64 cycles from final_start."""
     final = window_frequency(edges, final_start, LOOP_WINDOW_CYCLES, fref)
-    lock_checks(data, final_start, final_start + LOOP_WINDOW_CYCLES / fref, vref, held)
     period = 1 / fref
     last_start = final_start + (LOOP_WINDOW_CYCLES - WAKEUP_WINDOW_CYCLES) * period
     # windows that open before the ring's first edge count as unsettled
-    first = max(1, math.ceil((edges[0] - release) / period + 1e-9))
+    first = max(0, math.ceil((edges[0] - origin) / period + 1e-9))
     ends, values = [], []
-    for k in range(first, int(round((last_start - release) / period)) + 1):
-        start = release + k * period
+    for k in range(first, int(round((last_start - origin) / period)) + 1):
+        start = origin + k * period
         ends.append(start + WAKEUP_WINDOW_CYCLES * period)
         # a window holding under two edges has a ring far from final, so it reads as 0 Hz
         inside = np.count_nonzero((edges >= start) & (edges <= ends[-1]))
         values.append(window_frequency(edges, start, WAKEUP_WINDOW_CYCLES, fref) if inside >= 2 else 0.0)
-    wakeup = settle_time(np.array(ends), np.array(values), final, 0.01, release)
+    if not ends:
+        raise MeasurementError(f"no {WAKEUP_WINDOW_CYCLES}-cycle window between {origin:.3g} and {last_start:.3g} s")
+    return settle_time(np.array(ends), np.array(values), final, 0.01, origin), final
+
+
+def wakeup_figures(data, fref, vref, vdd, release, held):
+    edges = rising_edges(data, "v(fptat)", vdd)
+    final_start = release + WAKEUP_FINAL_DELAY
+    lock_checks(data, final_start, final_start + LOOP_WINDOW_CYCLES / fref, vref, held)
+    wakeup, final = recovery_time(edges, release, final_start, fref)
     return {"wakeup_us": wakeup * 1e6, "final_khz": final / 1e3}
+
+
+def reference_gap(data, fref, vdd):
+    """Last fREF rise before the longest gap and the first rise after it."""
+    reference = rising_edges(data, "v(fref)", vdd)
+    if len(reference) < 2:
+        raise MeasurementError(f"{len(reference)} fref edge(s) in the record, a gap needs 2")
+    gaps = np.diff(reference)
+    index = int(np.argmax(gaps))
+    if gaps[index] < DROPOUT_MIN_CYCLES / fref:
+        raise MeasurementError(
+            f"longest fref gap is {gaps[index] * 1e6:.3g} us, not the {DROPOUT_MIN_CYCLES} cycles of a dropout"
+        )
+    return float(reference[index]), float(reference[index + 1])
+
+
+def dropout_figures(data, fref, vref, vdd, held):
+    stop, origin = reference_gap(data, fref, vdd)
+    edges = rising_edges(data, "v(fptat)", vdd)
+    final_start = origin + DROPOUT_FINAL_DELAY
+    lock_checks(data, final_start, final_start + LOOP_WINDOW_CYCLES / fref, vref, held)
+    recover, final = recovery_time(edges, origin, final_start, fref)
+
+    # the loop must be locked before fref stops, otherwise the recovery shows nothing
+    before = window_frequency(edges, stop - WAKEUP_WINDOW_CYCLES / fref, WAKEUP_WINDOW_CYCLES, fref)
+    if abs(before / final - 1) > 0.01:
+        raise NotWorking(
+            f"fPTAT before the gap is {before / 1e3:.2f} kHz, not within 1 % of the final {final / 1e3:.2f} kHz"
+        )
+    time = column(data, "time")
+    return {
+        "recover_us": recover * 1e6,
+        "final_khz": final / 1e3,
+        "before_khz": before / 1e3,
+        "gap_us": (origin - stop) * 1e6,
+        "s_at_restart_v": float(np.interp(origin, time, column(data, DROPOUT_START_NODE))),
+    }
 
 
 # PTAT GENERATOR
@@ -149,6 +197,36 @@ def ptat_settle_figures(data, fref, temp_c, cs2, release):
     }
 
 
+def ptat_late_figures(data, fref, vdd, temp_c, cs2, release):
+    reference = rising_edges(data, "v(fref)", vdd)
+    reference = reference[reference > release]
+    if len(reference) == 0:
+        raise MeasurementError(f"no fref edge after the release at {release:.3g} s")
+    origin = float(reference[0])
+    ends, means, final = ptat_final(data, fref, temp_c, cs2, origin)
+    time = column(data, "time")
+    before = mean_between(time, column(data, "iptat"), origin - 1 / fref, origin)
+    return {
+        "settle_us": last_outside(ends, means, final, 0.01, origin) * 1e6,
+        "iptat_na": final * 1e9,
+        "absent_us": (origin - release) * 1e6,
+        "iptat_before_pct": before / final * 100,
+        "s_at_edge_v": float(np.interp(origin, time, column(data, "v(xdut.s)"))),
+    }
+
+
+def half_supply(data, final):
+    """Supply at the first rise of Iptat through half its final value."""
+    time = column(data, "time")
+    iptat = column(data, "iptat")
+    if iptat[0] >= final / 2:
+        raise MeasurementError(f"Iptat starts at {iptat[0] * 1e9:.3g} nA, already over half of {final * 1e9:.3g} nA")
+    edges = crossings(time, iptat, final / 2, "rise")
+    if len(edges) == 0:
+        raise MeasurementError(f"Iptat never reaches half of {final * 1e9:.3g} nA")
+    return float(np.interp(edges[0], time, column(data, "v(vdd)")))
+
+
 def ptat_start_figures(data, fref, temp_c, cs2, ramp_end):
     try:
         ends, means, final = ptat_final(data, fref, temp_c, cs2, ramp_end)
@@ -159,6 +237,7 @@ def ptat_start_figures(data, fref, temp_c, cs2, ramp_end):
     return {
         "start_us": last_outside(ends, means, final, 0.01, ramp_end) * 1e6,
         "iptat_na": final * 1e9,
+        "half_supply_v": half_supply(data, final),
     }
 
 

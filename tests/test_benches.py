@@ -179,3 +179,201 @@ def test_ptat_start_dead_core_reads_unsettled_over_the_record():
     record = ptat_record(1e-12, 2e-6, 182e-6)
     figures = benches.ptat_start_figures(record, FREF, 27.0, cs2, 100e-6)
     assert figures == {"start_us": pytest.approx(82.0)}
+
+
+# LATE FREF
+
+CS2 = 24 * 74.6e-15
+LATE_FIRST_EDGE = 201.3e-6
+
+
+def clock_level(time, rises, high_time):
+    level = np.zeros_like(time)
+    for rise in rises:
+        level[(time >= rise + 1e-9) & (time <= rise + high_time)] = VDD
+    return level
+
+
+def late_fref_record(tau, floor=0.05, restart=True, stop=284e-6):
+    """Iptat at `floor` of final while fref is absent, then an exponential approach from the first edge."""
+    final = FREF * CS2 * benches.DESIGN_N_EFF * benches.thermal_voltage(27.0) * math.log(8)
+    rises = np.arange(LATE_FIRST_EDGE, stop - 1e-6, 1 / FREF)
+    marks = np.concatenate((rises, rises + 1e-9, rises + 0.5e-6, rises + 0.5e-6 + 1e-9))
+    time = np.union1d(np.linspace(0.0, stop, 28401), marks)
+    after = np.maximum(time - LATE_FIRST_EDGE, 0.0)
+    iptat = final * (1 - (1 - floor) * np.exp(-after / tau)) if restart else np.full_like(time, floor * final)
+    return {"time": time, "iptat": iptat, "v(fref)": clock_level(time, rises, 0.5e-6),
+            "v(xdut.s)": np.full_like(time, 0.3), "v(xdut.g)": np.zeros_like(time),
+            "v(xdut.r)": np.zeros_like(time)}, final
+
+
+def test_late_fref_settling_from_first_edge():
+    record, final = late_fref_record(2e-6)
+    figures = benches.ptat_late_figures(record, FREF, VDD, 27.0, CS2, RELEASE)
+    # cycle k is off by 0.95 tau (1 - exp(-1/tau)) exp(-k/tau), so the last one outside 1 % is k = 8
+    assert figures["settle_us"] == pytest.approx(9.0, abs=0.01)
+    assert figures["absent_us"] == pytest.approx(200.3, abs=0.01)
+    assert figures["iptat_before_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["iptat_na"] == pytest.approx(final * 1e9, rel=1e-3)
+    assert figures["s_at_edge_v"] == pytest.approx(0.3)
+
+
+def test_late_fref_slower_core_reads_longer():
+    record, _ = late_fref_record(4e-6)
+    figures = benches.ptat_late_figures(record, FREF, VDD, 27.0, CS2, RELEASE)
+    assert figures["settle_us"] == pytest.approx(18.0, abs=0.01)
+
+
+def test_late_fref_core_that_never_restarts_gives_no_figure():
+    record, _ = late_fref_record(2e-6, restart=False)
+    with pytest.raises(benches.NotWorking, match="25 %"):
+        benches.ptat_late_figures(record, FREF, VDD, 27.0, CS2, RELEASE)
+
+
+def test_late_fref_needs_an_edge_after_release():
+    record, _ = late_fref_record(2e-6)
+    record["v(fref)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasurementError, match="no fref edge"):
+        benches.ptat_late_figures(record, FREF, VDD, 27.0, CS2, RELEASE)
+
+
+def test_late_fref_missing_start_node():
+    record, _ = late_fref_record(2e-6)
+    del record["v(xdut.s)"]
+    with pytest.raises(MeasurementError, match="xdut.s"):
+        benches.ptat_late_figures(record, FREF, VDD, 27.0, CS2, RELEASE)
+
+
+# FREF DROPOUT
+
+DROPOUT_STOP = 47.3e-6      # last fref rise before the gap
+DROPOUT_ORIGIN = 148.3e-6   # first fref rise after it
+DROPOUT_END = 276e-6
+
+
+def dropout_record(ring_edges, final=466.7e3):
+    rises = np.concatenate((np.arange(0.3e-6, DROPOUT_STOP + 1e-9, 1 / FREF),
+                            np.arange(DROPOUT_ORIGIN, DROPOUT_END - 1e-6, 1 / FREF)))
+    marks = np.concatenate((rises, rises + 1e-9, rises + 0.5e-6, rises + 0.5e-6 + 1e-9,
+                            ring_edges, ring_edges + 1e-9, ring_edges + 0.2e-6, ring_edges + 0.2e-6 + 1e-9))
+    time = np.union1d(np.linspace(0.0, DROPOUT_END, 2741), marks)
+    return {"time": time, "v(fptat)": clock_level(time, ring_edges, 0.2e-6),
+            "v(fref)": clock_level(time, rises, 0.5e-6), "v(xdut.y)": np.full_like(time, VREF),
+            HELD: np.full_like(time, VREF), "v(xdut.xcore.s)": np.full_like(time, 0.4)}
+
+
+def ring_edges(final=466.7e3, resume=12.25e-6, before=None):
+    """A ring at final that stops from the gap until `resume` after the first fref edge."""
+    early = np.arange(0.2e-6, DROPOUT_STOP + 2e-6, 1 / (before or final))
+    late = DROPOUT_ORIGIN + resume + np.arange(0, DROPOUT_END - DROPOUT_ORIGIN - resume, 1 / final)
+    return np.concatenate((early, late))
+
+
+def test_dropout_recovery_from_first_edge_after_gap():
+    figures = benches.dropout_figures(dropout_record(ring_edges()), FREF, VREF, VDD, HELD)
+    # the window from 13 us is the first clear of the stopped ring, and it ends at 21 us
+    assert figures["recover_us"] == pytest.approx(21.0, abs=1e-3)
+    assert figures["final_khz"] == pytest.approx(466.7, rel=1e-4)
+    assert figures["before_khz"] == pytest.approx(466.7, rel=1e-4)
+    assert figures["gap_us"] == pytest.approx(101.0, abs=1e-3)
+    assert figures["s_at_restart_v"] == pytest.approx(0.4)
+
+
+def test_dropout_later_resume_reads_later():
+    figures = benches.dropout_figures(dropout_record(ring_edges(resume=30.25e-6)), FREF, VREF, VDD, HELD)
+    assert figures["recover_us"] == pytest.approx(39.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau", [3e-6, 6e-6])
+def test_dropout_exponential_recovery(approach_edges, tau):
+    final = 466.7e3
+    early = np.arange(0.2e-6, DROPOUT_STOP + 2e-6, 1 / final)
+    late = approach_edges(300e3, final, tau, DROPOUT_ORIGIN, DROPOUT_END + 5e-6)
+    late = late[(late > DROPOUT_ORIGIN) & (late < DROPOUT_END)]
+    figures = benches.dropout_figures(dropout_record(np.concatenate((early, late))), FREF, VREF, VDD, HELD)
+    expected = tau * math.log((1 - 300 / 466.7) / 0.01) + 8e-6
+    assert expected - 4e-6 < figures["recover_us"] * 1e-6 < expected + 2e-6
+
+
+def test_dropout_ring_that_never_restarts_gives_no_figure():
+    edges = ring_edges()
+    with pytest.raises(MeasurementError, match="stopped"):
+        benches.dropout_figures(dropout_record(edges[edges < DROPOUT_ORIGIN]), FREF, VREF, VDD, HELD)
+
+
+def test_dropout_ring_still_drifting_gives_no_figure(approach_edges):
+    early = np.arange(0.2e-6, DROPOUT_STOP + 2e-6, 1 / 466.7e3)
+    late = approach_edges(300e3, 466.7e3, 100e-6, DROPOUT_ORIGIN, DROPOUT_END + 5e-6)
+    late = late[(late > DROPOUT_ORIGIN) & (late < DROPOUT_END)]
+    with pytest.raises(MeasurementError, match="never settled"):
+        benches.dropout_figures(dropout_record(np.concatenate((early, late))), FREF, VREF, VDD, HELD)
+
+
+def test_dropout_loop_not_locked_before_gap():
+    with pytest.raises(benches.NotWorking, match="before the gap"):
+        benches.dropout_figures(dropout_record(ring_edges(before=440e3)), FREF, VREF, VDD, HELD)
+
+
+def test_dropout_unlocked_after_recovery():
+    record = dropout_record(ring_edges())
+    record["v(xdut.y)"] = record["v(xdut.y)"] + 5e-3
+    with pytest.raises(benches.NotWorking, match="mean y"):
+        benches.dropout_figures(record, FREF, VREF, VDD, HELD)
+
+
+def test_dropout_needs_a_gap():
+    record = dropout_record(ring_edges())
+    rises = np.arange(0.3e-6, DROPOUT_END - 1e-6, 1 / FREF)
+    record["v(fref)"] = clock_level(record["time"], rises, 0.5e-6)
+    with pytest.raises(MeasurementError, match="gap"):
+        benches.dropout_figures(record, FREF, VREF, VDD, HELD)
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_dropout_gap_is_the_longest_in_both_orders(short_first):
+    time = np.linspace(0.0, 300e-6, 300001)
+    long_gap = np.arange(0.3e-6, 300e-6, 1 / FREF)
+    short = (long_gap > 20e-6) & (long_gap < 32e-6)
+    long = (long_gap > 150e-6) & (long_gap < 250e-6)
+    if not short_first:
+        short = (long_gap > 270e-6) & (long_gap < 282e-6)
+    rises = long_gap[~(short | long)]
+    stop, origin = benches.reference_gap({"time": time, "v(fref)": clock_level(time, rises, 0.5e-6)}, FREF, VDD)
+    assert stop == pytest.approx(149.3e-6, abs=1e-9)
+    assert origin == pytest.approx(250.3e-6, abs=1e-9)
+
+
+# START-UP SUPPLY
+
+def ramp_record(turn_on, tau=5e-6, ramp=100e-6, stop=182e-6):
+    time = np.linspace(0.0, stop, 18201)
+    final = FREF * CS2 * benches.DESIGN_N_EFF * benches.thermal_voltage(27.0) * math.log(8)
+    iptat = final * (1 - np.exp(-np.maximum(time - turn_on, 0.0) / tau))
+    return {"time": time, "iptat": iptat, "v(vdd)": VDD * np.minimum(time / ramp, 1.0)}
+
+
+def test_start_half_supply_on_the_ramp():
+    # half of final at 50 us + tau ln 2, on a ramp of 1.2 V in 100 us
+    figures = benches.ptat_start_figures(ramp_record(50e-6), FREF, 27.0, CS2, 100e-6)
+    assert figures["half_supply_v"] == pytest.approx(VDD * (50 + 5 * math.log(2)) / 100, abs=2e-3)
+    assert figures["start_us"] == 0.0
+
+
+def test_start_half_supply_after_the_ramp():
+    figures = benches.ptat_start_figures(ramp_record(110e-6), FREF, 27.0, CS2, 100e-6)
+    assert figures["half_supply_v"] == pytest.approx(VDD, abs=1e-6)
+    assert figures["start_us"] > 10
+
+
+def test_start_half_supply_refuses_a_record_that_starts_high():
+    record = ramp_record(50e-6)
+    record["iptat"] = np.full_like(record["time"], record["iptat"][-1])
+    with pytest.raises(MeasurementError, match="already over half"):
+        benches.ptat_start_figures(record, FREF, 27.0, CS2, 100e-6)
+
+
+def test_start_half_supply_missing_supply():
+    record = ramp_record(50e-6)
+    del record["v(vdd)"]
+    with pytest.raises(MeasurementError, match="v\\(vdd\\)"):
+        benches.ptat_start_figures(record, FREF, 27.0, CS2, 100e-6)
