@@ -12,6 +12,8 @@ HELD = "v(xdut.xvco.hold)"
 RELEASE = 1e-6          # pd falls at 1 us in every loop deck
 RAMP_END = 100e-6       # ptat_start supply ramp
 CS2 = 24 * 74.6e-15     # 24 cap_cmim units of 7 um x 7 um
+SUPPLY_STEP = 0.12
+SUPPLY_WINDOWS = ((0.0, 41e-6), (-SUPPLY_STEP, 131e-6), (SUPPLY_STEP, 222e-6))   # benches/supply.sp
 
 
 def setting(name):
@@ -45,14 +47,11 @@ def main(bench):
     elif bench == "ptat_start":
         figures = benches.ptat_start_figures(data("ptat.txt"), fref, temp, CS2, RAMP_END)
     elif bench == "supply":
-        step = 0.12
-        frequencies = {}
-        for label, supply in (("low", vdd - step), ("nom", vdd), ("high", vdd + step)):
-            wave = data(f"supply_{label}.txt")
-            frequencies[supply] = benches.loop_figures(wave, fref, vref, supply, RELEASE, HELD)["fptat_khz"]
+        windows = [(vdd + offset, start) for offset, start in SUPPLY_WINDOWS]
+        frequencies = benches.stepped_supply_figures(data("supply.txt"), fref, vref, vdd, HELD, windows)
         figures = {"sens_pct_per_v": benches.supply_sensitivity(frequencies, vdd)}
-        figures.update({f"fptat_{label}_khz": frequencies[v] for label, v in
-                        (("low", vdd - step), ("nom", vdd), ("high", vdd + step))})
+        figures.update({f"fptat_{label}_khz": frequencies[vdd + offset] for label, offset in
+                        (("low", -SUPPLY_STEP), ("nom", 0.0), ("high", SUPPLY_STEP))})
     elif bench == "pd":
         figures = {"ipd_na": benches.powerdown_current(data("pd.txt"), fref, 20e-6) * 1e9}
     else:

@@ -1,6 +1,7 @@
 Hoiru PTAT generator released from power-down before fref starts
 .option num_threads=1
-.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13 vntol=1e-5
+.options method=gear reltol=1e-3 rshunt=1e12
+.include benches/edge_steps.spice
 
 * SUPPLY AND PINS
 * fref stays low behind its 1 kOhm source for 200 us after the release at 1 us, so the core's
@@ -28,7 +29,7 @@ XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 
 .control
 save v(fref) v(xdut.s) v(xdut.g) v(xdut.r) i(vmeas)
-tran 10n 284u
+tran 10n 245u
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames

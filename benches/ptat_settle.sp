@@ -1,6 +1,7 @@
 Hoiru PTAT generator settling from power-down release
 .option num_threads=1
-.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13 vntol=1e-5
+.options method=gear reltol=1e-3 rshunt=1e12
+.include benches/edge_steps.spice
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}
@@ -28,7 +29,7 @@ XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 
 .control
 save v(xdut.r) v(xdut.d1) v(xdut.d2) i(vmeas)
-tran 10n 82u
+tran 10n 44u
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,7 @@
 Hoiru PTAT generator start-up on a slow supply ramp
 .option num_threads=1
-.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-13 vntol=1e-5
+.options method=gear reltol=1e-3 rshunt=1e12
+.include benches/edge_steps.spice
 
 * SUPPLY AND PINS
 * pd stays low, and pdb, the fref swing and the 0.6 V at Y follow the supply, so the core must
@@ -28,7 +29,7 @@ XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 
 .control
 save v(vdd) i(vmeas)
-tran 10n 182u uic
+tran 10n 144u uic
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames

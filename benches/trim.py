@@ -21,6 +21,7 @@ def loop_deck(temp_c, data_file):
     body = open(os.path.join(ROOT, "benches", "loop.sp")).read().splitlines()[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     body = [line.replace("spice/hoiru_analog.spice", os.path.join(ROOT, "spice", "hoiru_analog.spice"))
+            .replace("benches/edge_steps.spice", os.path.join(ROOT, "benches", "edge_steps.spice"))
             .replace("wrdata loop.txt", f"wrdata {data_file}") for line in body]
     lines = [f"Hoiru loop at {temp_c:g} C for the one-point trim"] + header
     lines += [f".include {os.environ['SIGNOFF_NETLIST']}", f".temp {temp_c:g}"] + body + [".end"]

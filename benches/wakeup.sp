@@ -2,6 +2,7 @@ Hoiru wake-up from power-down release
 .include spice/hoiru_analog.spice
 .option num_threads=1
 .options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-16 abstol=1e-13 vntol=1e-5
+.include benches/edge_steps.spice
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}
@@ -17,11 +18,11 @@ Rvref vref_src vref 10k
 Xdut vdd 0 pd fref vref fptat hoiru_analog
 Cload fptat 0 10f
 
-* The step is capped at 1 ns. A longer step that lands on a fast ring or clock edge can turn
-* every PSP device's operating point into NaN, and ngspice then stops with "timestep too small".
+* The step is capped at 2 ns. A longer step that lands on a fast edge inside a nonoverlap or the
+* ring can turn every PSP device's operating point into NaN, and ngspice then stops.
 .control
 save v(fptat) v(xdut.y) v(xdut.xvco.hold)
-tran 10n 170u 0 1n
+tran 10n 108u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(fptat) v(xdut.y) v(xdut.xvco.hold)

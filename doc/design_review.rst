@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any circuit was designed, by reviewers who had no part in it and
 read only the specification and the plan. A second reading of the plan added two cases (S1 and
 S2). The first circuits changed the plan (core unit, Cp, Cs2, integrator amplifier, header
-reservoirs), and that change was reviewed the same way, with its own simulations (C1 to C3).
+reservoirs), and that change was reviewed the same way, with its own simulations (C1 to C3). A
+review of the first cut, with the CI run of a clean clone and its waveforms, added F1 to F6.
 Every finding below was fixed in the plan or the circuit, or is listed in ``signoff/pending``. No
 limit was eased.
 
@@ -94,10 +95,13 @@ most of a budget, and *low* where it only costs margin.
      - Logic bench (not built yet, listed in ``signoff/pending``)
    * - N1
      - At ff 85 C 1.32 V the ring's charge per cycle runs 22 to 28 % over Cs1 vref, and g falls
-       to 0.17 to 0.24.
+       to 0.17 to 0.24. The review of the first cut found that this no longer holds: the ring alone spans 407
+       to 853 kHz at ff 85 C 1.08 V, where lock needs about 560 kHz, and reaches 580 kHz at ss
+       0 C 1.32 V, where lock needs about 427 kHz. The loop records show the held vctl within
+       40 mV of vref.
      - low
      - Ring loads are cap_cmim units that follow Cs1 over the cap corners.
-     - ``wakeup`` at ff
+     - ``wakeup`` at ff, and the ``vco`` bench at the crossings (``doc/crossings.rst``)
    * - N2
      - The CI time count left out the wake-up runs and the mismatch samples.
      - low
@@ -137,3 +141,34 @@ most of a budget, and *low* where it only costs margin.
      - low
      - The benches use the vco's diodes.
      - ``ptat_settle``, ``ptat_start``
+   * - F1
+     - Loop decks stop in ngspice with "timestep too small" (tt and ff 85 C, and one deck of the
+       trim and of the supply bench at every corner), so four rows had no figure. The cause is a
+       NaN in the PSP devices after a step that is too long for an edge inside it.
+     - high
+     - Every loop-length deck caps the step at 2 ns and keeps the tight tolerances
+       (``doc/failures.rst``).
+     - Every loop-length bench at every corner in CI (rows ``code_85c``, ``temp_error``,
+       ``wakeup``, ``supply_sensitivity``)
+   * - F4
+     - The start-up node s is reset only in power-down, so the core's restart after fref comes
+       late or stops for a while was not shown.
+     - medium
+     - Two benches of the project's own configuration. ``ptat_late_fref`` releases the core
+       200 us before fref starts and reads its settling from the first fref edge (row
+       ``late_fref``, 20 us, every corner). ``loop_fref_dropout`` stops fref for 100 us after
+       lock and reads the loop's recovery (row ``fref_dropout``, 50 us, tt).
+     - Rows ``late_fref`` and ``fref_dropout``
+   * - F5
+     - ``make test`` on a machine without pytest stopped, and ``make tables`` wrote a run time
+       into the committed tables.
+     - medium
+     - ``make test`` installs the packages in ``requirements.txt``; the tables carry no run time.
+     - ``make`` and ``make test`` in a fresh clone (``.ci/run``)
+   * - F6
+     - N1 no longer held, and the start-up figure read 0 us at every corner, because the core
+       settles before the supply ramp ends.
+     - low
+     - N1 is corrected above. ``ptat_start`` also prints ``half_supply_v``, the supply at which
+       Iptat first reaches half its final value.
+     - ``ptat_start``

@@ -48,24 +48,43 @@ under 70 in weak inversion (``tables/gmid_sg13_lv_nmos_*.csv``).
 *Fix:* an sg13_lv pMOS pair (gm/gds over 400) with an sg13_hv nMOS mirror of L = 4 um. The gain is
 now 46 to 49 dB with a phase margin near 90 degrees, and the offset is under 1 mV.
 
-ngspice stops with "timestep too small" at node pd
---------------------------------------------------
+ngspice stops with "timestep too small" in the loop decks
+--------------------------------------------------------
 
 *Seen:* 4 to 5 of 20 mismatch samples of ``ptat_settle`` stopped at a random fref edge with
-"Timestep too small ... trouble with node pd", and some loop decks did the same at pd release.
-Other solver settings moved the failure to another sample.
+"Timestep too small ... trouble with node pd", and loop decks did the same at fixed instants
+(tt 85 C at 71.06 us and ff 85 C at 84.00 us on every rerun), with a timestep of 1.25e-20 s.
+``chgtol=1e-16``, ``rshunt=1e12``, ``abstol=1e-13``, ``vntol=1e-5`` and a one-unit reservoir on
+each switched supply let the core decks run, but four loop decks still stopped.
 
-*Cause:* not found. The node named is only the first that did not converge. A 100 fF pin load on pd
-and rshunt alone did not cure it.
+*Cause:* a NaN in the PSP devices, not anything at pd. With ngspice's debug output the node is
+NaN at the stop, and every one of the 197 PSP devices shows NaN for vds, vgs and ids. The kit's
+PSP model has no limiting of its terminal voltages, so one Newton attempt on a step that is too
+long for what happens inside it can leave every device at NaN, and every retry starts from there.
+pd is only the first node that ngspice checks; driving pd stiffly makes it name fref, then vref,
+then pdb. KLU, itl4, trap, ``reltol=1e-4`` and default tolerances only move the stop.
 
-*Fix, in part:* ``chgtol=1e-16`` with ``rshunt=1e12`` in every deck let five failing samples run,
-and all 20 samples at ss 0 C passed. Loop decks still stopped now and then (ff 85 C at 68 us, tt
-55 C at 119 us), so every switched supply behind a power-down header got a one-unit cap_cmim
-reservoir and the decks use ``abstol=1e-13``. That still left four loop decks stopped. pd sits at
-0 V behind 1 kOhm, so its Newton tolerance is vntol alone (1 uV) while the gate currents of some
-twenty devices act on it, and ``vntol=1e-5`` let the failing decks run through. rshunt adds at most
-1 pA per volt on each node. Because this cause is inferred, a deck can still stop in this way,
-which fails its row rather than passing it.
+Every stop that we dumped falls 3 to 20 ns after an fref edge, inside the fref nonoverlap. The
+step doubles along the ramp of its delay node e and then lands on the snap of the gate that e
+drives. With all nodes saved, one failing ``ptat_settle`` sample took steps of 0.1, 0.2, 0.5,
+0.9, 1.8, 3.7 and 7.4 ns while e2 fell from 1.05 to 0.49 V, and the next step stopped. A 75 fF
+cap on e (which also keeps e, now swinging from -0.5 to 1.75 V at ff 85 C on the channel charge
+of its 5 um long drivers, inside the rails) made this worse, 12 of 20 mismatch samples stopped
+against 7 of 20 without it, because the smoother ramp lets the step grow further. It was not kept.
+
+*Fix:* two parts. ``benches/edge_steps.spice`` (written by ``scripts/edge_steps.py``) is a
+source into 1 MOhm whose PWL has a time point every 1 ns for 40 ns after each fref edge, so
+ngspice steps through the nonoverlap in 1 ns steps in every deck that includes it. With it and
+ngspice's default tolerances the seven samples of ``ptat_settle`` that had stopped ran to the
+end, so the core decks (``ptat_settle``, ``ptat_start``, ``ptat_late_fref``) use default
+tolerances, ``reltol=1e-3`` and the edge steps. The loop-length decks also cap the transient step
+at 2 ns (``tran 10n 108u 0 2n``), so no step jumps far across a ring edge, and keep the tight
+tolerances: with default tolerances a 2 ns cap stopped ss 85 C at 84.80 us, and with the edge
+steps added it stopped tt 85 C at 20.69 us; with the tight tolerances and the 2 ns cap (runs
+made before the edge steps existed) tt 27 C, ss 85 C and ff 85 C ran to the end. The loop decks
+include the edge steps as well; CI's run is the first of them with both. A 1 ns cap gave the same tt 27 C code to 0.02 LSB and cost a
+quarter more. Because the cause is inside the model's evaluation, a deck can still stop in this
+way, which fails its row rather than passing it.
 
 Core rings for 29 us after release
 ----------------------------------

@@ -13,14 +13,14 @@ from hoiru.trim import temperature_errors
 from hoiru.waves import MeasurementError, column
 
 BOLTZMANN_OVER_Q = 8.617333e-5
-LOOP_WINDOW_DELAY = 70e-6
+LOOP_WINDOW_DELAY = 40e-6     # the loop locks in about 30 us; the window halves show it
 LOOP_WINDOW_CYCLES = 64
-WAKEUP_FINAL_DELAY = 100e-6
+WAKEUP_FINAL_DELAY = 40e-6
 WAKEUP_WINDOW_CYCLES = 8
-DROPOUT_FINAL_DELAY = 60e-6
+DROPOUT_FINAL_DELAY = 40e-6
 DROPOUT_MIN_CYCLES = 10
 DROPOUT_START_NODE = "v(xdut.xcore.s)"
-PTAT_FINAL_WINDOW = (60e-6, 80e-6)
+PTAT_FINAL_WINDOW = (30e-6, 42e-6)
 DESIGN_N_EFF = 1.11     # n_eff of the 8u/10u pair, from the DC pair sweep
 
 
@@ -60,16 +60,22 @@ def lock_checks(data, start, stop, vref, held):
     return y, hold
 
 
-def loop_figures(data, fref, vref, vdd, release, held):
-    edges = rising_edges(data, "v(fptat)", vdd)
-    start = release + LOOP_WINDOW_DELAY
-    stop = start + LOOP_WINDOW_CYCLES / fref
+def settled_frequency(edges, start, fref):
+    """fPTAT over the 64 fREF cycles from start, refused unless its two halves agree within 0.1 %."""
     fptat = window_frequency(edges, start, LOOP_WINDOW_CYCLES, fref)
     half = LOOP_WINDOW_CYCLES // 2
     first = window_frequency(edges, start, half, fref)
     second = window_frequency(edges, start + half / fref, half, fref)
     if abs(first / second - 1) > 1e-3:
         raise NotWorking(f"window halves differ: {first:.1f} Hz and {second:.1f} Hz")
+    return fptat
+
+
+def window_figures(data, fref, vref, vdd, start, held):
+    """Code, power and lock state over the 64 fREF cycles from start, once both halves agree."""
+    edges = rising_edges(data, "v(fptat)", vdd)
+    stop = start + LOOP_WINDOW_CYCLES / fref
+    fptat = settled_frequency(edges, start, fref)
     y, hold = lock_checks(data, start, stop, vref, held)
     time = column(data, "time")
     supply = -mean_between(time, column(data, "i(vdd)"), start, stop)
@@ -80,6 +86,26 @@ def loop_figures(data, fref, vref, vdd, release, held):
         "y_offset_mv": (y - vref) * 1e3,
         "vctl_held_v": hold,
     }
+
+
+def loop_figures(data, fref, vref, vdd, release, held):
+    return window_figures(data, fref, vref, vdd, release + LOOP_WINDOW_DELAY, held)
+
+
+def stepped_supply_figures(data, fref, vref, vdd, held, windows):
+    """fPTAT in each window of a supply staircase, keyed by the supply that the window asks for.
+
+    windows holds (supply, start) pairs. The supply read over each window must sit within 1 mV
+    of the one asked for, so a deck and its windows that disagree give no figure."""
+    time = column(data, "time")
+    frequencies = {}
+    for supply, start in windows:
+        stop = start + LOOP_WINDOW_CYCLES / fref
+        read = mean_between(time, column(data, "v(vdd)"), start, stop)
+        if abs(read - supply) > 1e-3:
+            raise MeasurementError(f"supply is {read:.4f} V over the window at {start:.3g} s, not {supply:.4f} V")
+        frequencies[supply] = window_figures(data, fref, vref, vdd, start, held)["fptat_khz"]
+    return frequencies
 
 
 def packet_figures(data, vref, vdd, start, stop):
@@ -102,7 +128,7 @@ def packet_figures(data, vref, vdd, start, stop):
 def recovery_time(edges, origin, final_start, fref):
     """Time from origin to the end of the first 8-cycle window after which every window stays
     within 1 % of fPTAT over the 64 cycles from final_start."""
-    final = window_frequency(edges, final_start, LOOP_WINDOW_CYCLES, fref)
+    final = settled_frequency(edges, final_start, fref)
     period = 1 / fref
     last_start = final_start + (LOOP_WINDOW_CYCLES - WAKEUP_WINDOW_CYCLES) * period
     # windows that open before the ring's first edge count as unsettled
