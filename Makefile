@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_27C
 
-.PHONY: all deps loop tables pytest signoff test clean
+.PHONY: all deps loop tables pytest signoff test crossings clean
 
 all: loop
 
@@ -31,6 +31,25 @@ signoff: deps
 	@cat signoff/pending
 
 test: tables pytest signoff
+
+# CROSSINGS
+# Outside CI and make test. The document is written even when rows are missed, and the target
+# then fails with the status of signoff sim.
+CROSSING_BENCHES := ptat_settle integrator_ac ftoi pd nonoverlap vco
+CROSSING_RUN := build/crossings
+
+crossings: deps
+	@mkdir -p build
+	@{ echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	   echo "commit = $$(git rev-parse HEAD)"; \
+	   if [ -z "$$(git status --porcelain)" ]; then echo "tree = clean"; else echo "tree = modified"; fi; \
+	} > build/crossings.stamp
+	@{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) --out $(CROSSING_RUN) -j 2; \
+	   echo "status = $$?" > build/crossings.status; } 2>&1 | tee build/crossings.log
+	@cat build/crossings.status >> build/crossings.stamp
+	$(PYTHON) scripts/crossings_doc.py benches/crossings.toml $(CROSSING_RUN) build/crossings.stamp > doc/crossings.rst.new
+	@mv doc/crossings.rst.new doc/crossings.rst
+	@! grep -q "status = [^0]" build/crossings.stamp
 
 clean:
 	rm -rf build

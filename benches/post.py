@@ -12,6 +12,13 @@ HELD = "v(xdut.xvco.hold)"
 RELEASE = 1e-6          # pd falls at 1 us in every loop deck
 RAMP_END = 100e-6       # ptat_start supply ramp
 CS2 = 24 * 74.6e-15     # 24 cap_cmim units of 7 um x 7 um
+PHASE_START = 1.5e-6    # nonoverlap gaps are read after the first cycle
+PHASES = {
+    "ref": (("v(phr1)", "v(phr1b)"), ("v(phr2)", "v(phr2b)")),
+    "ptat": (("v(php1)", "v(php1b)"), ("v(php2)", "v(php2b)")),
+}
+VCTL_STEPS = [(22e-6 + 8e-6 * k, 30e-6 + 8e-6 * k) for k in range(11)]
+VCTL_SETTLE = 1.5e-6
 
 
 def setting(name):
@@ -53,6 +60,11 @@ def main(bench):
         figures = {"sens_pct_per_v": benches.supply_sensitivity(frequencies, vdd)}
         figures.update({f"fptat_{label}_khz": frequencies[v] for label, v in
                         (("low", vdd - step), ("nom", vdd), ("high", vdd + step))})
+    elif bench == "nonoverlap":
+        figures = benches.nonoverlap_figures(data("phases.txt"), vdd, PHASE_START, PHASES)
+    elif bench == "vco":
+        window = (VCTL_STEPS[0][0], VCTL_STEPS[-1][1])
+        figures = benches.vco_figures(data("vco.txt"), fref, vref, vdd, VCTL_STEPS, VCTL_SETTLE, window)
     elif bench == "pd":
         figures = {"ipd_na": benches.powerdown_current(data("pd.txt"), fref, 20e-6) * 1e9}
     else:

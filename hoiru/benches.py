@@ -22,6 +22,9 @@ DROPOUT_MIN_CYCLES = 10
 DROPOUT_START_NODE = "v(xdut.xcore.s)"
 PTAT_FINAL_WINDOW = (60e-6, 80e-6)
 DESIGN_N_EFF = 1.11     # n_eff of the 8u/10u pair, from the DC pair sweep
+PHASE_OFF_LEVEL = 0.1   # share of vdd a phase may leave its off rail and still count as off
+MIN_PHASE_CYCLES = 3
+MIN_RING_EDGES = 2
 
 
 class NotWorking(MeasurementError):
@@ -263,3 +266,106 @@ def powerdown_current(data, fref, start):
 
 def trim_errors(codes):
     return temperature_errors(codes, trim_temp=27.0)
+
+
+# NONOVERLAP
+
+def phase_activity(data, true, complement, vdd):
+    """How far a phase has left its off state, as a share of vdd, taking the further of its pair."""
+    return np.maximum(column(data, true) / vdd, 1 - column(data, complement) / vdd)
+
+
+def phase_gaps(time, first, second, start, level=PHASE_OFF_LEVEL, least=MIN_PHASE_CYCLES):
+    """Smallest time from the end of the first phase to the start of the second, in s.
+
+    A phase is active while its activity is above level. A negative gap is an overlap."""
+    hysteresis = level / 2
+    first_starts = crossings(time, first, level, "rise", hysteresis)
+    first_ends = crossings(time, first, level, "fall", hysteresis)
+    second_starts = crossings(time, second, level, "rise", hysteresis)
+    second_starts = second_starts[second_starts > start]
+    if len(second_starts) < least:
+        raise NotWorking(f"{len(second_starts)} phase starts after {start:.3g} s, at least {least} are needed")
+    gaps = []
+    for begin in second_starts:
+        earlier = first_starts[first_starts < begin]
+        if len(earlier) == 0:
+            raise NotWorking(f"the other phase never started before {begin:.6g} s")
+        later = first_ends[first_ends > earlier[-1]]
+        if len(later) == 0:
+            raise NotWorking(f"the other phase never ended after {earlier[-1]:.6g} s")
+        gaps.append(begin - later[0])
+    return float(min(gaps))
+
+
+def nonoverlap_figures(data, vdd, start, instances):
+    """Smallest gap on both edges of each instance, in ns, from (true, complement) pairs."""
+    time = column(data, "time")
+    figures = {}
+    for name, (phase1, phase2) in instances.items():
+        one = phase_activity(data, *phase1, vdd)
+        two = phase_activity(data, *phase2, vdd)
+        figures[f"{name}_gap_12_ns"] = phase_gaps(time, one, two, start) * 1e9
+        figures[f"{name}_gap_21_ns"] = phase_gaps(time, two, one, start) * 1e9
+    return figures
+
+
+# VCO
+
+def step_frequencies(data, vdd, steps, settle):
+    """Ring frequency and mean held vctl on each (start, stop) step of the vctl staircase."""
+    time = column(data, "time")
+    edges = rising_edges(data, "v(fptat)", vdd)
+    hold = column(data, "v(xvco.hold)")
+    controls, frequencies = [], []
+    for begin, end in steps:
+        inside = edges[(edges >= begin + settle) & (edges <= end)]
+        if len(inside) < MIN_RING_EDGES:
+            raise NotWorking(
+                f"{len(inside)} ring edges between {begin + settle:.3g} and {end:.3g} s, "
+                f"at least {MIN_RING_EDGES} are needed"
+            )
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        controls.append(mean_between(time, hold, begin + settle, end))
+    return np.array(controls), np.array(frequencies)
+
+
+def lock_control(controls, frequencies, target):
+    """Held vctl at which the ring runs at target, between the two steps that bracket it."""
+    order = np.argsort(controls)
+    controls, frequencies = controls[order], frequencies[order]
+    above = frequencies >= target
+    brackets = np.flatnonzero(above[:-1] != above[1:])
+    if len(brackets) == 0:
+        return None
+    if len(brackets) > 1:
+        raise NotWorking(f"the ring passes {target:.6g} Hz more than once over the staircase")
+    k = brackets[0]
+    share = (target - frequencies[k]) / (frequencies[k + 1] - frequencies[k])
+    return float(controls[k] + share * (controls[k + 1] - controls[k]))
+
+
+def vco_figures(data, fref, vref, vdd, steps, settle, window):
+    """Ring range, the lock frequency Iptat/Q1 and the held vctl at which the ring gives it.
+
+    Q1 is the charge per cycle of a Cs1 clocked at fref, so fPTAT at lock is Iptat/Q1."""
+    time = column(data, "time")
+    iptat = mean_between(time, column(data, "iptat"), *window)
+    charge = mean_between(time, column(data, "ics1"), *window) / fref
+    if not (iptat > 0 and charge > 0):
+        raise NotWorking(f"Iptat {iptat:.3g} A and Cs1 current {charge * fref:.3g} A must both be positive")
+    target = iptat / charge
+    controls, frequencies = step_frequencies(data, vdd, steps, settle)
+    low, high = frequencies.min(), frequencies.max()
+    figures = {
+        "fvco_min_khz": low / 1e3,
+        "fvco_max_khz": high / 1e3,
+        "flock_khz": target / 1e3,
+        "iptat_na": iptat * 1e9,
+        "cs1_charge_fc": charge * 1e15,
+        "lock_margin_pct": min(target - low, high - target) / target * 100,
+    }
+    control = lock_control(controls, frequencies, target)
+    if control is not None:
+        figures["lock_vctl_offset_mv"] = (control - vref) * 1e3
+    return figures

@@ -16,7 +16,7 @@ def post(bench, folder):
                           capture_output=True, text=True, check=False)
 
 
-@pytest.mark.parametrize("bench", ["ptat_late_fref", "loop_fref_dropout"])
+@pytest.mark.parametrize("bench", ["ptat_late_fref", "loop_fref_dropout", "nonoverlap", "vco"])
 def test_missing_record_prints_no_figure(tmp_path, bench):
     result = post(bench, tmp_path)
     assert result.returncode == 1
