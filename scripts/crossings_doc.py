@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import csv
+import math
 import pathlib
 import sys
 import tomllib
@@ -7,18 +8,69 @@ import tomllib
 COMMAND = "make crossings"
 BLOCKS = [
     ("ptat_settle", "PTAT core with its nonoverlap"),
-    ("integrator_ac", "Integrator amplifier"),
+    ("integrator_ac", "Integrator amplifier in the integrator's network"),
     ("ftoi", "ftoi"),
-    ("pd", "Power-down current"),
+    ("pd", "Power-down current of the analog blocks"),
     ("nonoverlap", "Nonoverlap"),
     ("vco", "vco"),
 ]
+STAMP_KEYS = ("date", "commit", "tree", "status")
+NGSPICE_STOPS = ("error", "timestep too small", "aborted", "failed")
 NOT_RUN = [
-    "Mismatch samples. Every crossing run is one nominal sample.",
-    "The loop-length benches (loop, wakeup, supply, trim) and the start-up ramp (ptat_start).",
-    "The locked corners. They are judged in CI by the sign-off configuration.",
+    "Mismatch. Every crossing run is one nominal sample with the fixed seed.",
+    "The loop-length benches (loop, wakeup, supply, trim, loop_fref_dropout), the supply ramp "
+    "(ptat_start) and the late fref (ptat_late_fref). They are judged at the locked corners in CI.",
+    "An extracted netlist. No block is drawn yet, so every figure is from the schematic with "
+    "estimated wire loads.",
 ]
 
+
+class DocError(Exception):
+    pass
+
+
+# INPUTS
+
+def read_stamp(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DocError(f"{path}: no such file")
+    stamp = {}
+    for line in path.read_text().splitlines():
+        key, equals, value = line.partition(" = ")
+        if not equals or not value.strip():
+            raise DocError(f"{path}: {line!r} is not 'key = value'")
+        stamp[key] = value.strip()
+    missing = [key for key in STAMP_KEYS if key not in stamp]
+    if missing:
+        raise DocError(f"{path}: no {', '.join(missing)}")
+    if stamp["tree"] not in ("clean", "modified"):
+        raise DocError(f"{path}: tree is {stamp['tree']!r}, not clean or modified")
+    return stamp
+
+
+def read_values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise DocError(f"{path}: no such file")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        needed = {"row", "where", "value", "netlist"}
+        if not reader.fieldnames or not needed <= set(reader.fieldnames):
+            raise DocError(f"{path}: header {reader.fieldnames} lacks {', '.join(sorted(needed))}")
+        for number, entry in enumerate(reader, start=2):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise DocError(f"{path}, line {number}: {entry['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DocError(f"{path}, line {number}: {entry['value']!r} is not finite")
+            values[entry["row"], entry["where"]] = value, entry["netlist"]
+    return values
+
+
+# ROWS
 
 def limit_text(row):
     if "min" in row and "max" in row:
@@ -38,28 +90,29 @@ def verdict(row, value):
     return "met"
 
 
+def figure_name(row):
+    return row["figure"].split(".", 1)[1]
+
+
 def reason(run, bench, corner):
-    log = run / "spec" / bench / corner / "run.log"
-    if not log.is_file():
-        return "not run"
-    for line in log.read_text(errors="replace").splitlines():
-        if line.startswith("no figure:"):
-            return line.removeprefix("no figure:").strip()
-    return "see the run log"
+    """The run's own explanation of a missing figure: the measurement's, else ngspice's."""
+    folder = run / "spec" / bench / corner
+    if not folder.is_dir():
+        return "the bench was not run"
+    post = folder / "post.log"
+    if post.is_file():
+        for line in post.read_text(errors="replace").splitlines():
+            if line.startswith("no figure:"):
+                return line.removeprefix("no figure:").strip()
+    log = folder / "run.log"
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            if any(word in line.lower() for word in NGSPICE_STOPS):
+                return "ngspice: " + line.strip()
+    return "the bench printed no such figure and its logs name no cause"
 
 
-def read_stamp(path):
-    stamp = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        key, equals, value = line.partition(" = ")
-        if not equals:
-            raise SystemExit(f"{path}: {line!r} is not 'key = value'")
-        stamp[key] = value.strip()
-    missing = {"date", "commit", "tree", "status"} - stamp.keys()
-    if missing:
-        raise SystemExit(f"{path}: no {', '.join(sorted(missing))}")
-    return stamp
-
+# DOCUMENT
 
 def table(lines, header, rows):
     lines += [".. list-table::", "   :header-rows: 1", ""]
@@ -69,79 +122,100 @@ def table(lines, header, rows):
     lines.append("")
 
 
-def main(config_path, run, stamp_path):
-    config = tomllib.loads(pathlib.Path(config_path).read_text())
-    run = pathlib.Path(run)
-    values = {}
-    with open(run / "spec" / "values.csv", newline="") as handle:
-        for entry in csv.DictReader(handle):
-            values[entry["row"], entry["where"]] = float(entry["value"])
-    stamp = read_stamp(stamp_path)
-    corners = config["corner"]
+def heading(lines, text, mark):
+    lines += [text, mark * len(text), ""]
 
-    lines = ["Crossing runs", "=============", ""]
+
+def block_section(lines, run, bench, title, rows, corners, values, missed):
+    heading(lines, f"{title} (``{bench}``)", "-")
+    header = ["Crossing"]
+    for row in rows:
+        unit = f" ({row['unit']})" if row.get("unit") else ""
+        bound = limit_text(row)
+        header.append(figure_name(row) + unit + (f", {bound}" if bound else ""))
+    header.append("Verdict")
+    body = []
+    for corner in corners:
+        cells, bad = [corner["name"]], []
+        for row in rows:
+            value = values.get((row["name"], corner["name"]), (None, None))[0]
+            cells.append("none" if value is None else f"{value:.4g}")
+            word = verdict(row, value) if limit_text(row) else "met"
+            if word != "met":
+                bad.append((row, word, value))
+        if bad:
+            cells.append(", ".join(f"{figure_name(row)} {word}" for row, word, _ in bad))
+            silent = any(value is None for _, _, value in bad)
+            missed.append((bench, corner["name"], bad, reason(run, bench, corner["name"]) if silent else None))
+        else:
+            cells.append("met")
+        body.append(cells)
+    table(lines, header, body)
+
+
+def document(config_path, run, stamp):
+    config = tomllib.loads(pathlib.Path(config_path).read_text())
+    values = read_values(run)
+    corners = config["corner"]
+    netlists = sorted({netlist for _, netlist in values.values()})
+    lines = []
+
+    heading(lines, "Crossing runs", "=")
     lines += [
-        "The locked corners pair slow transistors with low supply, cold and worst-case passives, and",
-        "fast transistors with high supply, hot and best-case passives. The specification's ranges",
-        "also allow the crossings below, so we run the shortest bench of each block once at each of",
-        "them, outside CI. The figures are from the schematic with estimated wire loads.",
+        "The locked corners pair slow MOS with low supply, cold and worst-case passives, and fast",
+        "MOS with high supply, hot and best-case passives. The specification's ranges also allow",
+        "the crossings below, so the shortest bench of each block is run once at each of them,",
+        "outside CI. A figure without a limit is printed only.",
         "",
     ]
     table(lines, ["Crossing", "MOS", "vdd (V)", "temp (C)", "res, cap, hbt"],
-          [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typ")] for c in corners])
+          [[c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c["res"]] for c in corners])
 
-    lines += ["Run", "---", ""]
+    heading(lines, "Run", "-")
     state = "a clean tree" if stamp["tree"] == "clean" else "a tree with uncommitted changes"
     lines += [
-        f"The run was made with ``{COMMAND}`` on {stamp['date']}, at commit {stamp['commit'][:12]} on {state}.",
-        f"It runs ``signoff sim {config_path}`` on every bench below at every crossing, two",
-        "ngspice processes at a time, and this file is written from its figures by",
-        "``scripts/crossings_doc.py``.",
+        f"This file was written by ``{COMMAND}`` from the run of {stamp['date']} at commit",
+        f"{stamp['commit'][:12]} on {state}. The target runs ``signoff sim {config_path}`` on every",
+        "bench below at every crossing, two ngspice processes at a time, and",
+        f"``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited",
+        f"with status {stamp['status']}. Every figure is from the {' and '.join(netlists) or 'schematic'}.",
         "",
     ]
 
     missed = []
     for bench, title in BLOCKS:
-        rows = [row for row in config["spec"] if row["figure"].split(".")[0] == bench]
-        lines += [f"{title} (``{bench}``)", "-" * (len(title) + len(bench) + 7), ""]
-        header = ["Crossing"]
-        for row in rows:
-            unit = f" ({row['unit']})" if row.get("unit") else ""
-            bound = limit_text(row)
-            header.append(row["figure"].split(".")[1] + unit + (f", {bound}" if bound else ""))
-        header.append("Verdict")
-        body = []
-        for corner in corners:
-            cells, verdicts = [corner["name"]], []
-            for row in rows:
-                value = values.get((row["name"], corner["name"]))
-                cells.append("none" if value is None else f"{value:.4g}")
-                if bound := limit_text(row):
-                    verdicts.append((row, verdict(row, value), value))
-            bad = [(row, word, value) for row, word, value in verdicts if word != "met"]
-            if not bad:
-                cells.append("met")
-            else:
-                cells.append(", ".join(f"{row['figure'].split('.')[1]} {word}" for row, word, _ in bad))
-                missed.append((bench, corner["name"], bad, reason(run, bench, corner["name"])))
-            body.append(cells)
-        table(lines, header, body)
+        rows = [row for row in config["spec"] if row["figure"].split(".", 1)[0] == bench]
+        if not rows:
+            raise DocError(f"{config_path}: no row reads bench {bench}")
+        block_section(lines, run, bench, title, rows, corners, values, missed)
 
-    lines += ["Misses", "------", ""]
+    heading(lines, "Misses", "-")
     if not missed:
-        lines += ["Every figure met its limit at every crossing.", ""]
+        lines += ["Every figure with a limit met it at every crossing.", ""]
     for bench, corner, bad, why in missed:
         words = ", ".join(
             f"{row['figure']} {'has no figure' if value is None else f'is {value:.4g}'} ({limit_text(row)})"
             for row, _, value in bad
         )
-        lines.append(f"- ``{bench}`` at {corner}: {words}. The bench says: {why}.")
-    lines += ["", "Not run", "-------", ""]
+        lines.append(f"- ``{bench}`` at {corner}: {words}." + (f" The run says: {why}." if why else ""))
+    if missed:
+        lines.append("")
+
+    heading(lines, "Not run", "-")
     lines += [f"- {item}" for item in NOT_RUN]
-    print("\n".join(lines))
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        sys.exit("usage: crossings_doc.py CONFIG RUN_FOLDER STAMP")
+    config_path, run, stamp_path = arguments
+    try:
+        text = document(config_path, pathlib.Path(run), read_stamp(stamp_path))
+    except DocError as error:
+        sys.exit(f"crossings_doc: {error}")
+    sys.stdout.write(text)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: crossings_doc.py CONFIG RUN_FOLDER STAMP")
-    main(*sys.argv[1:])
+    main(sys.argv[1:])

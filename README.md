@@ -27,8 +27,8 @@ while Cs1, clocked at fPTAT, takes fPTAT Cs1 vref out of y, so in lock
     code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
 
 with Cs2:Cs1 = 24:5 units of 7 um x 7 um cap_cmim. Design notes are in `doc/`: the review of the
-plan (`doc/design_review.rst`), the failures met and their fixes (`doc/failures.rst`) and the
-device tables (`doc/tables.rst`).
+plan (`doc/design_review.rst`), the failures met and their fixes (`doc/failures.rst`), the
+device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`doc/crossings.rst`).
 
 ## Results
 
@@ -60,6 +60,7 @@ Other figures from the same run: fPTAT 466.7 kHz at tt 27 C, Iptat 106.7 nA at s
 ```
 make            # the loop at tt 1.2 V 27 C: prints code, fptat_khz and temperature_c
 make test       # what CI runs: device tables, pytest, signoff run on every configuration, the pending list
+make crossings  # outside CI: each block's shortest bench at the six crossings, written to doc/crossings.rst
 ```
 
 The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
@@ -71,9 +72,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Folder | Content |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `hoiru_analog` |
-| `benches/` | ngspice decks, their post-processing and the trim command |
+| `benches/` | ngspice decks, their post-processing, the trim command and the crossing configuration |
 | `hoiru/` | frequency extraction, bench figures and the one-point trim (Python, numpy) |
-| `scripts/` | the device table sweep (`make tables`) |
+| `scripts/` | the device table sweep (`make tables`) and the crossings document (`make crossings`) |
 | `tables/` | generated device tables |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
