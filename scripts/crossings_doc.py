@@ -15,7 +15,7 @@ BLOCKS = [
     ("vco", "vco"),
 ]
 STAMP_KEYS = ("date", "commit", "tree", "status")
-NGSPICE_STOPS = ("error", "timestep too small", "aborted", "failed")
+NGSPICE_STOPS = ("error:", "timestep too small", "aborted", "simulation interrupted")
 NOT_RUN = [
     "Mismatch. Every crossing run is one nominal sample with the fixed seed.",
     "The loop-length benches (loop, wakeup, supply, trim, loop_fref_dropout), the supply ramp "

@@ -80,3 +80,11 @@ def test_garbled_value_fails(tmp_path, cases):
     stamp = crossings_doc.read_stamp(cases / "crossings_stamp.txt")
     with pytest.raises(crossings_doc.DocError, match="line 2: '1B' is not a number"):
         crossings_doc.document(CONFIG, run_folder(tmp_path, cases, "crossings_values_garbled.csv"), stamp)
+
+
+def test_ngspice_stop_named_when_the_measurement_is_silent(tmp_path, cases):
+    folder = tmp_path / "spec" / "ftoi" / "ff_1p32V_0C"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("c1_error_pct = 1\ndoAnalyses: TRAN:  Timestep too small; time = 8.4e-05\n")
+    text = write(tmp_path, cases)
+    assert "The run says: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.4e-05." in text
