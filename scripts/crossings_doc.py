@@ -94,16 +94,24 @@ def figure_name(row):
     return row["figure"].split(".", 1)[1]
 
 
-def reason(run, bench, corner):
+def reason(run, bench, corner, figures):
     """The run's own explanation of a missing figure: the measurement's, else ngspice's."""
     folder = run / "spec" / bench / corner
     if not folder.is_dir():
         return "the bench was not run"
     post = folder / "post.log"
     if post.is_file():
+        printed = []
         for line in post.read_text(errors="replace").splitlines():
             if line.startswith("no figure:"):
                 return line.removeprefix("no figure:").strip()
+            if line.split(" = ")[0] in figures:
+                printed.append(line.strip())
+
+        # signoff keeps no value of a row when a run at any crossing gave none
+        if printed:
+            return ("signoff sim kept no value of the row because a run at another crossing gave none, "
+                    f"and post.log here prints {', '.join(printed)}")
     log = folder / "run.log"
     if log.is_file():
         for line in log.read_text(errors="replace").splitlines():
@@ -146,7 +154,9 @@ def block_section(lines, run, bench, title, rows, corners, values, missed):
         if bad:
             cells.append(", ".join(f"{figure_name(row)} {word}" for row, word, _ in bad))
             silent = any(value is None for _, _, value in bad)
-            missed.append((bench, corner["name"], bad, reason(run, bench, corner["name"]) if silent else None))
+            names = [figure_name(row) for row, _, value in bad if value is None]
+            why = reason(run, bench, corner["name"], names) if silent else None
+            missed.append((bench, corner["name"], bad, why))
         else:
             cells.append("met")
         body.append(cells)

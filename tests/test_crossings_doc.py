@@ -88,3 +88,13 @@ def test_ngspice_stop_named_when_the_measurement_is_silent(tmp_path, cases):
     (folder / "run.log").write_text("c1_error_pct = 1\ndoAnalyses: TRAN:  Timestep too small; time = 8.4e-05\n")
     text = write(tmp_path, cases)
     assert "The run says: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.4e-05." in text
+
+
+def test_value_dropped_by_signoff_is_quoted_from_the_measurement(tmp_path, cases):
+    folder = tmp_path / "spec" / "vco" / "ss_1p08V_85C"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("fvco_min_khz = 405.3\nlock_margin_pct = 28.05\nlock_vctl_offset_mv = 46.57\n")
+    text = write(tmp_path, cases)
+    assert "another crossing gave none, and post.log here prints lock_margin_pct = 28.05, " \
+           "lock_vctl_offset_mv = 46.57." in text
+    assert "fvco_min_khz = 405.3" not in text
