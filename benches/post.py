@@ -17,7 +17,7 @@ PHASES = {
     "ref": (("v(phr1)", "v(phr1b)"), ("v(phr2)", "v(phr2b)")),
     "ptat": (("v(php1)", "v(php1b)"), ("v(php2)", "v(php2b)")),
 }
-VCTL_STEPS = [(22e-6 + 8e-6 * k, 30e-6 + 8e-6 * k) for k in range(11)]
+VCTL_STEPS = [(22e-6 + 12e-6 * k, 34e-6 + 12e-6 * k) for k in range(9)]
 VCTL_SETTLE = 1.5e-6
 
 
