@@ -92,3 +92,16 @@ threshold of the long sg13_lv nMOS let the cascode and the eight M2 units conduc
 at 0 V, and the pull of R to vss closed the path.
 
 *Fix:* the pull on R was removed, so R floats up until M2 is off. The bench now reads 7.9 nA.
+
+vco bench sees one ring edge at ss 0 C 1.32 V, bcs
+--------------------------------------------------
+
+*Seen:* the first ``make crossings`` run gave no vco figure at ss_bcs_1p32V_0C. The step at
+vref + 0.15 V held one ring edge in its 6.5 us window, where the ring ran near 270 kHz. The same
+ring gave 269 kHz at vref + 0.2 V and vref + 0.3 V, so the circuit was working.
+
+*Cause:* each vctl level of the bench lasted 8 us. A 3.7 us period then leaves one or two rising
+edges in the window after the 1.5 us settling time, depending on phase.
+
+*Fix:* nine levels of 12 us (vref - 0.3 to vref + 0.3 V, 50 mV apart within 0.1 V of vref), which
+hold two full periods down to 190 kHz. The lowest ring frequency seen at any crossing is 249 kHz.
