@@ -175,7 +175,8 @@ def document(config_path, run, stamp):
         "The locked corners pair slow MOS with low supply, cold and worst-case passives, and fast",
         "MOS with high supply, hot and best-case passives. The specification's ranges also allow",
         "the crossings below, so the shortest bench of each block is run once at each of them,",
-        "outside CI. A figure without a limit is printed only.",
+        "outside CI. The limits are those of the rows in ``benches/crossings.toml``, and a figure",
+        "without a limit is printed only.",
         "",
     ]
     table(lines, ["Crossing", "MOS", "vdd (V)", "temp (C)", "res, cap, hbt"],
