@@ -146,10 +146,29 @@ most of a budget, and *low* where it only costs margin.
        trim and of the supply bench at every corner), so four rows had no figure. The cause is a
        NaN in the PSP devices after a step that is too long for an edge inside it.
      - high
-     - Every loop-length deck caps the step at 2 ns and keeps the tight tolerances
+     - Every deck steps through each fref edge in 1 ns steps (``benches/edge_steps.spice``), and
+       every loop-length deck also caps the step at 2 ns and keeps the tight tolerances
        (``doc/failures.rst``).
      - Every loop-length bench at every corner in CI (rows ``code_85c``, ``temp_error``,
        ``wakeup``, ``supply_sensitivity``)
+   * - F2
+     - fPTAT rose with the supply by 3.90 %/V at tt, 5.94 %/V at ss and 2.82 %/V at ff, against
+       2 %/V. The core carried nearly all of it: d2 following vpg, short pMOS cascodes, the
+       nonoverlap gap moving the sampling instant on the sawtooth of R, and XSR's resistance.
+     - high
+     - MC2b holds MC2's drain, the pMOS cascodes are 1 um long, XSR and XSG are equal and 4 um
+       wide, and the nonoverlap's delay devices are 1.5 um long (``doc/failures.rst``, three
+       attempts). The core alone now reads 1.6 to 1.9 %/V.
+     - ``supply`` at every corner (rows ``supply_sensitivity`` and its stretch)
+   * - F3
+     - CI ran about 28 loop-length transients one trim temperature after another, over 100
+       CPU-minutes, and more than 120 minutes on two cores.
+     - medium
+     - The trim runs its four temperatures side by side, the loop window opens 40 us after
+       release (the halves of the window must agree within 0.1 %), the supply bench steps the
+       supply inside one transient, and the PTAT final window is 30 to 42 us. The README gives
+       the CI time in CPU-minutes and wall time.
+     - The CI time in the README
    * - F4
      - The start-up node s is reset only in power-down, so the core's restart after fref comes
        late or stops for a while was not shown.

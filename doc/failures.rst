@@ -73,10 +73,11 @@ of its 5 um long drivers, inside the rails) made this worse, 12 of 20 mismatch s
 against 7 of 20 without it, because the smoother ramp lets the step grow further. It was not kept.
 
 *Fix:* two parts. ``benches/edge_steps.spice`` (written by ``scripts/edge_steps.py``) is a
-source into 1 MOhm whose PWL has a time point every 1 ns for 40 ns after each fref edge, so
+source into 1 MOhm whose PWL has a time point every 1 ns for 80 ns after each fref edge, so
 ngspice steps through the nonoverlap in 1 ns steps in every deck that includes it. With it and
 ngspice's default tolerances the seven samples of ``ptat_settle`` that had stopped ran to the
-end, so the core decks (``ptat_settle``, ``ptat_start``, ``ptat_late_fref``) use default
+end. With 40 ns, one of 20 samples at ss still stopped 48 ns after an edge, and with 80 ns it ran
+to the end. So the core decks (``ptat_settle``, ``ptat_start``, ``ptat_late_fref``) use default
 tolerances, ``reltol=1e-3`` and the edge steps. The loop-length decks also cap the transient step
 at 2 ns (``tran 10n 108u 0 2n``), so no step jumps far across a ring edge, and keep the tight
 tolerances: with default tolerances a 2 ns cap stopped ss 85 C at 84.80 us, and with the edge
@@ -124,3 +125,44 @@ edges in the window after the 1.5 us settling time, depending on phase.
 
 *Fix:* nine levels of 12 us (vref - 0.3 to vref + 0.3 V, 50 mV apart within 0.1 V of vref), which
 hold two full periods down to 190 kHz. The lowest ring frequency seen at any crossing is 249 kHz.
+
+fPTAT rises with the supply by 3.9 to 5.9 %/V
+---------------------------------------------
+
+*Seen:* the supply bench read 3.90 %/V at tt, 5.94 %/V at ss and 2.82 %/V at ff, against 2 %/V.
+The PTAT generator alone carried nearly all of it. ``ptat_settle`` read Iptat 106.50, 107.01 and
+107.38 nA at 1.08, 1.2 and 1.32 V at tt (3.4 %/V), and 4.6 %/V at ss.
+
+*Cause:* we split it with ``ptat_settle`` decks run at 1.08 and 1.32 V outside signoff (tt and
+ss), with operating points of the core in which Cs2 and its switches are replaced by their
+equivalent resistor, and with ideal switches in place of XSR and XSG. Four terms add up.
+
+- d2 followed vpg through MC2 by 6 mV over the range, and V(R) with it by 1.0 %/V.
+- The 0.5 um pMOS cascodes let the unit drains of the copy to y move against those of the mirror
+  diode, 0.4 %/V.
+- R is a sawtooth. It drops by 27 % when XSR connects the empty Cs2 and then rises at about
+  19 mV/us, so the charge per cycle, Cs2 times V(R) when XSR opens, grows with the time between
+  the connection and the opening. XSR closes one nonoverlap gap after the fref edge and opens
+  at once on the next, and that gap shortened by 4.1 ns from 1.08 to 1.32 V at tt. XSR's own
+  resistance moved the connection by another 2 ns. Together about 1.3 %/V.
+- At the end of phr1, Cs2 still lagged R through XSR's resistance, 0.7 %/V in the charge per
+  volt at the opening.
+
+The channel charge of the switches is not a term as long as XSR and XSG are equal. Each leaves
+half of it on Cs2, XSG adding to the charge drawn from R and XSR taking from it, about 1.2 %/V
+for each um of width. Half-size dummy switches on phr1b and phr2b changed nothing, as expected
+when both cancel, and were not kept.
+
+*Attempts:* core figures are Iptat from those decks, from 1.08 to 1.32 V.
+
+1. MC2b stacked on MC2 with its gate on a new bias vbc2, and 1 um long pMOS cascodes: tt 3.43
+   to 2.35 %/V, ss 4.57 to 3.21 %/V. V(R) now moves 0.35 %/V.
+2. XSR and XSG both 4 um wide: tt 2.03 %/V, ss 2.46 %/V. A 4 um XSR with a 1 um XSG read
+   -1.5 %/V, and 0.3 um switches read 9.5 %/V at ss, because Cs2 no longer settles at 1.08 V.
+3. The delay devices of the nonoverlap 1.5 um long instead of 5 um, so the gap is 2.3 to 4.5 ns
+   at tt and ss and moves 1.4 ns over the supply range: tt 1.62 %/V, ss 1.92 %/V, ff 1.85 %/V.
+   The core settles in 17 us at every corner.
+
+*Fix:* the three are kept. What is left in the core is mostly the sawtooth on R, which a larger
+Cp would flatten at the cost of settling time. The loop's figure at every corner is the supply
+bench's in CI, and the README's results table carries it.

@@ -25,8 +25,8 @@ XMd1p ph1 an vddl vdd sg13_lv_pmos w=0.5u l=0.13u       $ rise 1.2 ns into 15 fF
 XMd1n ph1 an vss vss sg13_lv_nmos w=0.3u l=0.13u        $ fall 0.4 ns into 15 fF at ss 0 C 1.08 V
 XMc1p ph1b ph1 vdd vdd sg13_hv_pmos w=1u l=0.45u        $ rise 4.2 ns into 15 fF at ss 0 C 1.08 V
 XMc1n ph1b ph1 vss vss sg13_hv_nmos w=0.5u l=0.45u      $ fall 2.3 ns into 15 fF at ss 0 C 1.08 V
-XMe1ap e1 ph1b vddl vdd sg13_hv_pmos w=0.3u l=5u        $ gap 7.8 ns at ff 85 C 1.32 V, 15.7 ns at ss 0 C 1.08 V
-XMe1an e1 ph1b vss vss sg13_hv_nmos w=0.3u l=5u         $ gap as above
+XMe1ap e1 ph1b vddl vdd sg13_hv_pmos w=0.3u l=1.5u      $ gap 3.7 ns at tt 1.08 V, 4.5 ns at ss 0 C 1.08 V, 2.1 ns (10 % to 10 %) at ff 85 C 1.32 V
+XMe1an e1 ph1b vss vss sg13_hv_nmos w=0.3u l=1.5u       $ gap as above
 Cw_e1 e1 vss 1f
 XMe1bp y1 e1 vddl vdd sg13_lv_pmos w=0.15u l=1.5u       $ gap as above, limits crowbar on the slow e1 edge
 XMe1bn y1 e1 vss vss sg13_lv_nmos w=0.15u l=1.5u        $ gap as above
@@ -42,8 +42,8 @@ XMd2p ph2 bn vddl vdd sg13_lv_pmos w=0.5u l=0.13u       $ rise 1.2 ns into 15 fF
 XMd2n ph2 bn vss vss sg13_lv_nmos w=0.3u l=0.13u        $ fall 0.4 ns into 15 fF at ss 0 C 1.08 V
 XMc2p ph2b ph2 vdd vdd sg13_hv_pmos w=1u l=0.45u        $ rise 4.2 ns into 15 fF at ss 0 C 1.08 V
 XMc2n ph2b ph2 vss vss sg13_hv_nmos w=0.5u l=0.45u      $ fall 2.3 ns into 15 fF at ss 0 C 1.08 V
-XMe2ap e2 ph2b vddl vdd sg13_hv_pmos w=0.3u l=5u        $ gap 7.8 ns at ff 85 C 1.32 V, 15.7 ns at ss 0 C 1.08 V
-XMe2an e2 ph2b vss vss sg13_hv_nmos w=0.3u l=5u         $ gap as above
+XMe2ap e2 ph2b vddl vdd sg13_hv_pmos w=0.3u l=1.5u      $ gap 3.7 ns at tt 1.08 V, 4.5 ns at ss 0 C 1.08 V, 2.1 ns (10 % to 10 %) at ff 85 C 1.32 V
+XMe2an e2 ph2b vss vss sg13_hv_nmos w=0.3u l=1.5u       $ gap as above
 Cw_e2 e2 vss 1f
 XMe2bp y2 e2 vddl vdd sg13_lv_pmos w=0.15u l=1.5u       $ gap as above, limits crowbar on the slow e2 edge
 XMe2bn y2 e2 vss vss sg13_lv_nmos w=0.15u l=1.5u        $ gap as above

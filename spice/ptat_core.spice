@@ -19,10 +19,14 @@ XM2h d2 g r vss sg13_lv_nmos w=8u l=10u
 
 * NMOS CASCODES
 * Their gate has its own bias, so d1 and d2 sit near 0.25 V at every corner and the follower's
-* level shift does not eat M2's drain voltage.
+* level shift does not eat M2's drain voltage. MC1's drain a1 stays put with the supply, but MC2's
+* drain would be vpg, which follows vdd; through MC2 alone d2 moved 6 mV from 1.08 to 1.32 V and
+* V(R) 1 %/V. MC2b, biased from vbc2, holds x2 still, so d2 moves under 1 mV.
 XMC1 a1 vbc d1 vss sg13_lv_nmos w=16u l=1u           ; weak inversion, low VGS
-XMC2 vpg vbc d2 vss sg13_lv_nmos w=16u l=1u
+XMC2 x2 vbc d2 vss sg13_lv_nmos w=16u l=1u
+XMC2b vpg vbc2 x2 vss sg13_lv_nmos w=16u l=1u        ; x2 at 0.47 to 0.50 V, 0.14 V below vpg at ss 1.08 V
 XMB vbc vbc vss vss sg13_lv_nmos w=0.5u l=40u        ; VGS 0.3 to 0.4 V at Iptat, sets d1 and d2
+XMB2 vbc2 vbc2 vbc vss sg13_lv_nmos w=4u l=1u        ; a quarter of MC2b's width: x2 sits 0.11 V over d2 at ff 85 C
 
 * GATE DRIVE
 * A thick-oxide follower lifts a1 above g by 0.4 to 0.65 V. Its load M3 is a diode from g that
@@ -33,20 +37,21 @@ XM3a g g vss vss sg13_lv_nmos w=8u l=10u
 XM3b g g vss vss sg13_lv_nmos w=8u l=10u
 
 * PMOS MIRROR
-* Unit 1u/10u carries Iptat/5. The wide 0.5u-long cascode shares the mirror gate, so the unit's own
-* drain sits one VSG difference (0.1 to 0.2 V) below vddc.
+* Unit 1u/10u carries Iptat/5. The wide cascode shares the mirror gate, so the unit's own drain sits
+* one VSG difference (about 0.09 V) below vddc. The cascodes are 1 um long: at 0.5 um their drains
+* pulled the unit drains by 0.4 mV over the supply range, which moved the copy to y by 0.4 %/V.
 XP1a p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP1b p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP1c p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP1d p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP1e p1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XPC1 a1 vpg p1a vdd sg13_lv_pmos w=8u l=0.5u
+XPC1 a1 vpg p1a vdd sg13_lv_pmos w=16u l=1u
 XP2a p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP2b p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP2c p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP2d p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP2e p2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XPC2 vpg vpg p2a vdd sg13_lv_pmos w=8u l=0.5u    ; mirror diode taken at the cascode drain
+XPC2 vpg vpg p2a vdd sg13_lv_pmos w=16u l=1u    ; mirror diode taken at the cascode drain
 
 * CASCODE BIAS BRANCH
 XP3a p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
@@ -54,13 +59,16 @@ XP3b p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP3c p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP3d p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XP3e p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XPC3 vbc vpg p3a vdd sg13_lv_pmos w=8u l=0.5u
+XPC3 vbc2 vpg p3a vdd sg13_lv_pmos w=16u l=1u
 
 * SWITCHED-CAPACITOR RESISTOR
 * Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 24 units, because n_eff
-* of the chosen pair is near 1.1 and 26 units would put the code over 1995.
-XSR cs2 phr1 r vss sg13_hv_nmos w=1u l=0.45u
-XSG cs2 phr2 vss vss sg13_hv_nmos w=1u l=0.45u
+* of the chosen pair is near 1.1 and 26 units would put the code over 1995. XSR and XSG are equal,
+* because each leaves half its channel charge on Cs2 with opposite effect on the charge drawn from
+* R, so their supply terms cancel. At 1 um XSR's resistance let Cs2 lag R by a supply-dependent
+* amount at the end of phr1 (0.7 %/V in the charge per cycle); at 4 um it is 0.3 %/V.
+XSR cs2 phr1 r vss sg13_hv_nmos w=4u l=0.45u
+XSG cs2 phr2 vss vss sg13_hv_nmos w=4u l=0.45u
 XCs2_1 cs2 vss cap_cmim w=7u l=7u
 XCs2_2 cs2 vss cap_cmim w=7u l=7u
 XCs2_3 cs2 vss cap_cmim w=7u l=7u
@@ -97,13 +105,13 @@ XCp5 r vss cap_cmim w=22.14u l=22.14u
 XCp6 r vss cap_cmim w=22.14u l=22.14u
 
 * START-UP
-* While s is low the injectors lift a1 and vbc. A one-unit copy of Iptat then charges s, which turns
+* While s is low the injectors lift a1, vbc2 and vbc. A one-unit copy of Iptat then charges s, which turns
 * them off with VSG = 0, so they draw nothing once the core runs. The unit on s keeps it low
 * against coupling during a slow supply ramp.
 XMS1 a1 s vddc vdd sg13_hv_pmos w=0.5u l=2u
-XMS2 vbc s vddc vdd sg13_hv_pmos w=0.5u l=2u
+XMS2 vbc2 s vddc vdd sg13_hv_pmos w=0.5u l=2u    ; through MB2 lifts vbc too
 XPS ps vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XPCS s vpg ps vdd sg13_lv_pmos w=8u l=0.5u
+XPCS s vpg ps vdd sg13_lv_pmos w=16u l=1u
 XCs s vss cap_cmim w=7u l=7u
 
 * OUTPUT COPIES
@@ -113,25 +121,25 @@ XQ1b q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ1c q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ1d q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ1e q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XQC1 iptat_int vpg q1a vdd sg13_lv_pmos w=8u l=0.5u
+XQC1 iptat_int vpg q1a vdd sg13_lv_pmos w=16u l=1u
 * iptat_vco (3 units, 0.6 Iptat) feed-forward ring current
 XQ2a q2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ2b q2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ2c q2a vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XQC2 iptat_vco vpg q2a vdd sg13_lv_pmos w=8u l=0.5u
+XQC2 iptat_vco vpg q2a vdd sg13_lv_pmos w=16u l=1u
 * ibias_vco (4 units, 0.8 Iptat) steering pair tail
 XQ3a q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ3b q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ3c q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ3d q3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XQC3 ibias_vco vpg q3a vdd sg13_lv_pmos w=8u l=0.5u
+XQC3 ibias_vco vpg q3a vdd sg13_lv_pmos w=16u l=1u
 * ibias_int (5 units, 1.0 Iptat) integrator amplifier bias
 XQ4a q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ4b q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ4c q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ4d q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XQ4e q4a vpg vddc vdd sg13_lv_pmos w=1u l=10u
-XQC4 ibias_int vpg q4a vdd sg13_lv_pmos w=8u l=0.5u
+XQC4 ibias_int vpg q4a vdd sg13_lv_pmos w=16u l=1u
 
 * POWER-DOWN PULLS
 XKP vpg pdb vdd vdd sg13_hv_pmos w=0.5u l=0.45u
@@ -148,6 +156,8 @@ Cw_g g vss 2f
 Cw_r r vss 2f
 Cw_a1 a1 vss 1f
 Cw_vbc vbc vss 1f
+Cw_vbc2 vbc2 vss 1f
+Cw_x2 x2 vss 1f
 Cw_vpg vpg vss 2f
 Cw_p1a p1a vss 1f
 Cw_p2a p2a vss 1f
