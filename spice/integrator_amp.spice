@@ -11,9 +11,11 @@ XKT vcut pd vdd vdd sg13_hv_pmos w=10u l=0.45u        ; series cut, drop under 1
 
 * INPUT PAIR
 * pMOS, because the long sg13_lv nMOS has gm/gds under 70. Deep weak inversion keeps the tail
-* node near 0.93 V at ss 0 C, leaving the tail 0.15 V at 1.08 V.
-XM1 dm inp tail vdd sg13_lv_pmos w=20u l=1u
-XM2 out inm tail vdd sg13_lv_pmos w=20u l=1u
+* node near 0.95 V at ss 1.08 V, so the tail keeps 0.11 V at 0 C and its current, and with it the
+* residue on y, falls only 8 % from 1.2 to 1.08 V (18 % with 20 um devices). Eight fingers, because
+* the kit's model gives a single 80 um finger less current than a 20 um one.
+XM1 dm inp tail vdd sg13_lv_pmos w=80u l=1u ng=8
+XM2 out inm tail vdd sg13_lv_pmos w=80u l=1u ng=8
 
 * MIRROR LOAD
 * Thick-oxide nMOS, gm/gds near 250 at L = 4 um, and its VGS puts dm close to out at vref.
