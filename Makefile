@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_27C
+JOBS ?= $(shell nproc)
 
 .PHONY: all deps loop tables pytest signoff test crossings clean
 
@@ -25,7 +26,7 @@ pytest: deps
 signoff: deps
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
