@@ -13,7 +13,7 @@ XKT vcut pd vdd vdd sg13_hv_pmos w=10u l=0.45u        ; series cut, drop under 1
 * pMOS, because the long sg13_lv nMOS has gm/gds under 70. Deep weak inversion keeps the tail
 * node near 0.95 V at ss 1.08 V, so the tail keeps 0.11 V at 0 C and its current, and with it the
 * residue on y, falls only 8 % from 1.2 to 1.08 V (18 % with 20 um devices). Eight fingers, because
-* the kit's model gives a single 80 um finger less current than a 20 um one.
+* with a single 80 um finger the kit's model left the tail in triode at 1.08 V.
 XM1 dm inp tail vdd sg13_lv_pmos w=80u l=1u ng=8
 XM2 out inm tail vdd sg13_lv_pmos w=80u l=1u ng=8
 
