@@ -18,11 +18,11 @@ Rvref vref_src vref 10k
 Xdut vdd 0 pd fref vref fptat hoiru_analog
 Cload fptat 0 10f
 
-* The step is capped at 2 ns. A longer step that lands on a fast edge inside a nonoverlap or the
+* The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
 * ring can turn every PSP device's operating point into NaN, and ngspice then stops.
 .control
 save v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)
-tran 10n 108u 0 2n
+tran 10n 108u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)

@@ -4,7 +4,8 @@ Crossing runs
 The locked corners pair slow MOS with low supply, cold and worst-case passives, and fast
 MOS with high supply, hot and best-case passives. The specification's ranges also allow
 the crossings below, so the shortest bench of each block is run once at each of them,
-outside CI. A figure without a limit is printed only.
+outside CI. The limits are those of the rows in ``benches/crossings.toml``, and a figure
+without a limit is printed only.
 
 .. list-table::
    :header-rows: 1
@@ -48,8 +49,8 @@ outside CI. A figure without a limit is printed only.
 Run
 ---
 
-This file was written by ``make crossings`` from the run of 2026-12-23 04:07 UTC at commit
-6ca47835473f on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
+This file was written by ``make crossings`` from the run of 2026-12-23 05:51 UTC at commit
+e69bb9dd7761 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
 bench below at every crossing, two ngspice processes at a time, and
 ``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited
 with status 1. Every figure is from the schematic.
@@ -68,46 +69,46 @@ PTAT core with its nonoverlap (``ptat_settle``)
      - vds_m2_vt (VT)
      - Verdict
    * - ss_1p08V_85C
-     - 18
-     - 140.2
+     - 16
+     - 142.7
      - 1.13
-     - 12.07
-     - 9.692
+     - 12.13
+     - 9.6
      - met
    * - ff_1p32V_0C
-     - 16
-     - 87.91
-     - 1.116
-     - 10.97
-     - 8.928
+     - 17
+     - 88.52
+     - 1.111
+     - 10.99
+     - 8.37
      - met
    * - ff_1p08V_85C
-     - 16
-     - 114.4
-     - 1.115
-     - 11.35
-     - 9.38
+     - 17
+     - 115.7
+     - 1.112
+     - 11.38
+     - 9
      - met
    * - ss_1p32V_0C
-     - 18
-     - 107.8
-     - 1.127
-     - 11.44
-     - 9.113
+     - 16
+     - 108.8
+     - 1.124
+     - 11.46
+     - 8.744
      - met
    * - ff_wcs_1p08V_85C
-     - 18
-     - 141.1
-     - 1.131
-     - 12.03
-     - 9.992
+     - 16
+     - 142.6
+     - 1.128
+     - 12.06
+     - 9.664
      - met
    * - ss_bcs_1p32V_0C
-     - 16
-     - 87.61
-     - 1.114
-     - 10.81
-     - 8.537
+     - 17
+     - 88.44
+     - 1.111
+     - 10.84
+     - 8.14
      - met
 
 Integrator amplifier in the integrator's network (``integrator_ac``)
@@ -163,27 +164,27 @@ ftoi (``ftoi``)
      - y_leak_pa (pA)
      - Verdict
    * - ss_1p08V_85C
-     - -0.008833
+     - -0.01268
      - 3.561
      - met
    * - ff_1p32V_0C
-     - -0.01825
+     - -0.02445
      - -0.07549
      - met
    * - ff_1p08V_85C
-     - -0.01402
+     - -0.01922
      - 3.488
      - met
    * - ss_1p32V_0C
-     - -0.01185
+     - -0.01648
      - 0.6387
      - met
    * - ff_wcs_1p08V_85C
-     - -0.01152
+     - -0.01593
      - 3.488
      - met
    * - ss_bcs_1p32V_0C
-     - -0.01462
+     - -0.0203
      - 0.6387
      - met
 
@@ -197,22 +198,22 @@ Power-down current of the analog blocks (``pd``)
      - ipd_na (nA), at most 100
      - Verdict
    * - ss_1p08V_85C
-     - 1.592
+     - 1.91
      - met
    * - ff_1p32V_0C
-     - 0.7119
+     - 0.8975
      - met
    * - ff_1p08V_85C
-     - 6.882
+     - 7.477
      - met
    * - ss_1p32V_0C
-     - 0.2472
+     - 0.2691
      - met
    * - ff_wcs_1p08V_85C
-     - 6.883
+     - 7.477
      - met
    * - ss_bcs_1p32V_0C
-     - 0.2473
+     - 0.2689
      - met
 
 Nonoverlap (``nonoverlap``)
@@ -228,40 +229,40 @@ Nonoverlap (``nonoverlap``)
      - ptat_gap_21_ns (ns), at least 0
      - Verdict
    * - ss_1p08V_85C
-     - 11.52
-     - 11.53
-     - 11.43
-     - 11.47
+     - 3.789
+     - 3.793
+     - 3.722
+     - 3.732
      - met
    * - ff_1p32V_0C
-     - 4.788
-     - 4.793
-     - 4.738
-     - 4.769
+     - 1.431
+     - 1.433
+     - 1.389
+     - 1.406
      - met
    * - ff_1p08V_85C
-     - 8.935
-     - 8.94
-     - 8.851
-     - 8.9
+     - 2.699
+     - 2.701
+     - 2.637
+     - 2.658
      - met
    * - ss_1p32V_0C
-     - 5.956
-     - 5.958
-     - 5.902
-     - 5.926
+     - 1.875
+     - 1.875
+     - 1.829
+     - 1.84
      - met
    * - ff_wcs_1p08V_85C
-     - 8.936
-     - 8.943
-     - 8.852
-     - 8.901
+     - 2.699
+     - 2.701
+     - 2.635
+     - 2.659
      - met
    * - ss_bcs_1p32V_0C
-     - 5.955
-     - 5.96
-     - 5.901
-     - 5.926
+     - 1.875
+     - 1.876
+     - 1.829
+     - 1.84
      - met
 
 vco (``vco``)
@@ -323,12 +324,12 @@ vco (``vco``)
 Misses
 ------
 
-- ``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 28.0517, lock_vctl_offset_mv = 46.566.
-- ``vco`` at ff_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.4464, lock_vctl_offset_mv = -14.2972.
-- ``vco`` at ff_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 29.5848, lock_vctl_offset_mv = 37.8902.
-- ``vco`` at ss_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 37.5035, lock_vctl_offset_mv = 1.23846.
-- ``vco`` at ff_wcs_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.1391, lock_vctl_offset_mv = 38.8692.
-- ``vco`` at ss_bcs_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: 1 ring edges between 8.75e-05 and 9.4e-05 s, at least 2 are needed.
+- ``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
+- ``vco`` at ff_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
+- ``vco`` at ff_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
+- ``vco`` at ss_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
+- ``vco`` at ff_wcs_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
+- ``vco`` at ss_bcs_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
 
 Not run
 -------

@@ -147,7 +147,7 @@ most of a budget, and *low* where it only costs margin.
        NaN in the PSP devices after a step that is too long for an edge inside it.
      - high
      - Every deck steps through each fref edge in 1 ns steps (``benches/edge_steps.spice``), and
-       every loop-length deck also caps the step at 2 ns and keeps the tight tolerances
+       every loop-length deck also caps the step at 1 ns and keeps the tight tolerances
        (``doc/failures.rst``).
      - Every loop-length bench at every corner in CI (rows ``code_85c``, ``temp_error``,
        ``wakeup``, ``supply_sensitivity``)

@@ -78,14 +78,24 @@ ngspice steps through the nonoverlap in 1 ns steps in every deck that includes i
 ngspice's default tolerances the seven samples of ``ptat_settle`` that had stopped ran to the
 end. With 40 ns, one of 20 samples at ss still stopped 48 ns after an edge, and with 80 ns it ran
 to the end. So the core decks (``ptat_settle``, ``ptat_start``, ``ptat_late_fref``) use default
-tolerances, ``reltol=1e-3`` and the edge steps. The loop-length decks also cap the transient step
-at 2 ns (``tran 10n 108u 0 2n``), so no step jumps far across a ring edge, and keep the tight
-tolerances: with default tolerances a 2 ns cap stopped ss 85 C at 84.80 us, and with the edge
-steps added it stopped tt 85 C at 20.69 us; with the tight tolerances and the 2 ns cap (runs
-made before the edge steps existed) tt 27 C, ss 85 C and ff 85 C ran to the end. The loop decks
-include the edge steps as well; CI's run is the first of them with both. A 1 ns cap gave the same tt 27 C code to 0.02 LSB and cost a
-quarter more. Because the cause is inside the model's evaluation, a deck can still stop in this
-way, which fails its row rather than passing it.
+tolerances, ``reltol=1e-3`` and the edge steps.
+
+The loop-length decks also cap the transient step at 1 ns (``tran 10n 108u 0 1n``), so no step
+jumps far across a ring edge, and keep the tight tolerances. The runs that led there:
+
+- Default tolerances with a 2 ns cap stopped ss 85 C at 84.80 us, and with the 40 ns edge steps
+  added they stopped tt 85 C at 20.69 us.
+- Tight tolerances with a 2 ns cap (before the edge steps existed) ran tt 27 C, ss 85 C and ff 85 C
+  to the end. A 1 ns cap gave the same tt 27 C code to 0.02 LSB and cost a quarter more.
+- With the shorter nonoverlap gap (see the supply entry below), default tolerances, the 80 ns edge
+  steps and a 2 ns cap ran ff 85 C to the end in 600 s of CPU against 840 s with the tight
+  tolerances (codes 2297.03 and 2297.47), but stopped tt 85 C at 42.03 us, 234 ns after an fref
+  edge. Without a cap ff 85 C stopped at 43.2 us.
+- The supply bench at tt with the tight tolerances, the edge steps and a 2 ns cap stopped at
+  249.64 us, 341 ns after an fref edge and so outside the edge steps.
+
+Because the cause is inside the model's evaluation, a deck can still stop in this way, which fails
+its row rather than passing it.
 
 Core rings for 29 us after release
 ----------------------------------
