@@ -39,12 +39,13 @@ Vyc yc_node 0 {vref}
 * VCO ON A VCTL STAIRCASE
 * The hold switch is left in track, so hold follows vctl. The first level is held until 34 us,
 * after the core has settled, and every later one for 12 us, which leaves two ring periods in
-* each step's window down to 190 kHz. With 8 us steps the ring at 270 kHz gave one edge.
+* each step's window down to 190 kHz. With 8 us steps the ring at 270 kHz gave one edge. The run
+* goes 1 us past the last window, whose end would otherwise round past the record.
 Vctl vctl 0 pwl(0 {vref-0.3} 34u {vref-0.3}
 + 34.05u {vref-0.2} 46u {vref-0.2} 46.05u {vref-0.1} 58u {vref-0.1}
 + 58.05u {vref-0.05} 70u {vref-0.05} 70.05u {vref} 82u {vref}
 + 82.05u {vref+0.05} 94u {vref+0.05} 94.05u {vref+0.1} 106u {vref+0.1}
-+ 106.05u {vref+0.2} 118u {vref+0.2} 118.05u {vref+0.3} 130u {vref+0.3})
++ 106.05u {vref+0.2} 118u {vref+0.2} 118.05u {vref+0.3} 131u {vref+0.3})
 Rtrack vdd track 1k
 Xvco vdd 0 pd pdb vctl vref track iptat_vco ibias_vco fptat vco
 Xnptat vdd 0 pd fptat php1 php1b php2 php2b nonoverlap
@@ -55,7 +56,7 @@ Cw_php2 php2 0 10f
 
 .control
 save v(fptat) v(vctl) v(xvco.hold) i(vmeas) i(vmeascs)
-tran 10n 130u
+tran 10n 131u
 let iptat = i(vmeas)
 let ics1 = i(vmeascs)
 set wr_singlescale

@@ -176,3 +176,14 @@ when both cancel, and were not kept.
 *Fix:* the three are kept. What is left in the core is mostly the sawtooth on R, which a larger
 Cp would flatten at the cost of settling time. The loop's figure at every corner is the supply
 bench's in CI, and the README's results table carries it.
+
+The vco bench gave no figure at any crossing
+--------------------------------------------
+
+*Seen:* after the steps went to 12 us, every crossing run of ``vco`` stopped in its
+post-processing with "record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s".
+
+*Cause:* the last window ended exactly where the transient did, and its end, summed from the
+step times, rounded past the last time point.
+
+*Fix:* the run and the last vctl level go on to 131 us.
