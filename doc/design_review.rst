@@ -157,8 +157,9 @@ most of a budget, and *low* where it only costs margin.
        nonoverlap gap moving the sampling instant on the sawtooth of R, and XSR's resistance.
      - high
      - MC2b holds MC2's drain, the pMOS cascodes are 1 um long, XSR and XSG are equal and 4 um
-       wide, and the nonoverlap's delay devices are 1.5 um long (``doc/failures.rst``, three
-       attempts). The core alone now reads 1.6 to 1.9 %/V.
+       wide, the nonoverlap's delay devices are 1.5 um long, and the integrator's input pair is
+       80 um wide so its tail keeps its current at 1.08 V (``doc/failures.rst``, four attempts).
+       The supply bench reads 1.89 %/V at ss and 1.32 %/V at ff.
      - ``supply`` at every corner (rows ``supply_sensitivity`` and its stretch)
    * - F3
      - CI ran about 28 loop-length transients one trim temperature after another, over 100

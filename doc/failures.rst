@@ -173,9 +173,19 @@ when both cancel, and were not kept.
    at tt and ss and moves 1.4 ns over the supply range: tt 1.62 %/V, ss 1.92 %/V, ff 1.85 %/V.
    The core settles in 17 us at every corner.
 
-*Fix:* the three are kept. What is left in the core is mostly the sawtooth on R, which a larger
-Cp would flatten at the cost of settling time. The loop's figure at every corner is the supply
-bench's in CI, and the README's results table carries it.
+The supply bench then read 2.39 %/V at ss (472.45, 473.81 and 474.46 kHz), now with the low side
+much the larger. At ss, 27 C and 1.08 V the integrator's tail pMOS kept only 0.08 V, and its current
+fell 18 % from 1.2 to 1.08 V, which raised the residue on y by about 1 mV.
+
+4. The integrator's input pair 80 um wide in eight fingers instead of 20 um, deeper in weak
+   inversion, so the tail node sits 50 mV lower and the tail current falls 8 %: supply bench ss
+   1.89 %/V (473.38, 474.45 and 475.05 kHz), ff 1.32 %/V. Phase margin 90 deg and DC gain 48.5
+   to 51.6 dB at the three corners.
+
+*Fix:* all four are kept. What is left in the core is mostly the sawtooth on R, which a larger Cp
+would flatten at the cost of settling time. The loop's figure at every corner is the supply
+bench's in CI, and the README's results table carries it. The stretch figure of 0.8 %/V is not
+met at any corner.
 
 The vco bench gave no figure at any crossing
 --------------------------------------------
