@@ -177,7 +177,9 @@ most of a budget, and *low* where it only costs margin.
      - Two benches of the project's own configuration. ``ptat_late_fref`` releases the core
        200 us before fref starts and reads its settling from the first fref edge (row
        ``late_fref``, 20 us, every corner). ``loop_fref_dropout`` stops fref for 100 us after
-       lock and reads the loop's recovery (row ``fref_dropout``, 50 us, tt).
+       lock and reads the loop's recovery (row ``fref_dropout``, 50 us, tt). At ff 85 C the core
+       came back in 21 us, because s had charged up while fref was away. XMR, gated by R, now
+       discharges s whenever R floats up, so the injectors re-arm (``doc/failures.rst``).
      - Rows ``late_fref`` and ``fref_dropout``
    * - F5
      - ``make test`` on a machine without pytest stopped, and ``make tables`` wrote a run time

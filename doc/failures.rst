@@ -187,6 +187,70 @@ would flatten at the cost of settling time. The loop's figure at every corner is
 bench's in CI, and the README's results table carries it. The stretch figure of 0.8 %/V is not
 met at any corner.
 
+Core restarts late after a long fref absence at ff 85 C
+-------------------------------------------------------
+
+*Seen:* with the supply fixes above, ``ptat_late_fref`` read 21 us at ff 85 C 1.32 V against
+20 us, and 16 us at tt and 15 us at ss. At the first fref edge s stood at 0.90 V, so the injectors
+were off, and Iptat was 0.69 % of its final value. With the pMOS cascodes at 8u/1u instead of
+16u/1u, s stood at 0.80 V and Iptat at 0.47 %, and the figure stayed at 21 us.
+
+*Cause:* s is charged by a one-unit copy of Iptat and was reset only in power-down. With fref
+absent nothing drains R, so the core's current charges Cp, R floats up (0.31 V at ff 85 C) and
+Iptat decays. The copy keeps adding charge to s all the while, and at ff 85 C s rose to 0.90 V
+in the 200 us, which leaves the injectors 0.42 V of VSG. As they faded, M1 sank more than the
+mirror fed it, because its 8u/10u unit still passes about 18 nA at ff 85 C with its gate at 0 V.
+a1 and g fell to 0 V about 40 us before the edge, and vbc decayed to 0.10 V. When fref returned
+the core could restart only from M2. Cs2 took six cycles to pump R down to 45 mV, Iptat then
+grew for eight cycles on a current too small to lift vbc quickly, overshot to 132.6 nA (+14 %)
+and came within 1 % at 21 us. At tt and ss g stayed at 0.18 and 0.22 V through the absence and
+s reached only 0.28 and 0.12 V, so the injectors were still on when fref returned.
+
+*Fix:* XMR, a 3u/1u sg13_hv nMOS from s to vss with its gate on R, re-arms the start-up. While
+fref runs R stays under 0.1 V and XMR takes tens of pA from the copy into s. With R floating at
+0.3 V at ff 85 C it sinks about 4.5 nA, several times the decayed copy, so s stays near 0 V and
+the injectors hold the core as they do after a power-down release. At tt and ss it passes far
+less, and it is not needed there. In power-down s is held at 0 V, so XMR carries nothing. Note
+that the injectors now stay on through a long absence at ff, as they already did at tt and ss.
+
+Five sizes were tried. Their current is far too small to move anything during the supply ramp
+of ``ptat_start``, so we read the stops below as the model's NaN, set off by a small change of
+capacitance on R and s. The two sizes of equal gate area stopped at the same instant.
+
+1. 2u/1u: ``ptat_late_fref`` read 17, 16 and 15 us at ff, tt and ss with s at 1 mV at the ff
+   edge, ``ptat_settle`` read 17 us on all 20 samples at ss, and ``ptat_start`` read 0 us at ss
+   and ff. At tt, however, ``ptat_start`` stopped 49.40 us into the ramp (at 0.59 V, 100 ns
+   after an fref edge), before the core had started and with XMR off. The unchanged core ran
+   the same deck to the end.
+2. 2u/2u and 4u/1u: ``ptat_start`` read 0 us at tt and ss and stopped at ff, 81.80 us into the
+   ramp and 2.4 ns after an fref edge. 2u/2u read the same ``ptat_late_fref`` and ``ptat_settle``
+   figures as 2u/1u.
+3. 3u/1u: sample 14 of ``ptat_settle`` at ss stopped at 1.007 us, just after the release, and
+   the other 19 read 17 us. 1.5u/1u ran ``ptat_start`` at ff to the end and was not run further.
+
+3u/1u is kept. The edge steps now also step through the 80 ns after the pd release, and with
+them ``signoff sim`` ran all 20 samples of ``ptat_settle`` at ss (17 us on every one), and
+``ptat_start`` and ``ptat_late_fref`` at tt, ss and ff, to the end.
+
+With 3u/1u, from those ``signoff sim`` runs and from decks with the same header run outside
+signoff (the supply points of ``ptat_settle``):
+
+=======================================  =========  =========  =========
+Figure                                   tt 27 C    ss 0 C     ff 85 C
+=======================================  =========  =========  =========
+``ptat_late_fref`` settle_us             16         15         17
+s at the first fref edge (V)             0.249      0.133      0.001
+``ptat_start`` start_us                  0          0          0
+``ptat_start`` half_supply_v             0.756      0.891      0.510
+``ptat_settle`` settle_us                17         17         17
+Iptat at 1.08 V (nA)                     107.808    108.294
+Iptat at 1.2 V (nA)                      108.053    108.593
+Iptat at 1.32 V (nA)                     108.228    108.793
+=======================================  =========  =========  =========
+
+At ss Iptat moved by 1 pA at either supply against the core without XMR (108.295 and
+108.794 nA), so XMR adds nothing to the supply sensitivity.
+
 The vco bench gave no figure at any crossing
 --------------------------------------------
 

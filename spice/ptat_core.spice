@@ -114,6 +114,14 @@ XPS ps vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XPCS s vpg ps vdd sg13_lv_pmos w=16u l=1u
 XCs s vss cap_cmim w=7u l=7u
 
+* RE-ARM
+* With fref absent nothing drains R, so the core's own current floats R up from under 0.1 V to
+* 0.2 or 0.3 V while it decays. XMR then discharges s, so the injectors hold the core ready for
+* the first fref edge. At 3u/1u it sinks 4.5 nA at R = 0.3 V at ff 85 C, several times the decayed
+* copy into s, and tens of pA while fref runs. 2u/1u, 2u/2u and 4u/1u each stopped ptat_start on
+* the model's NaN at one corner.
+XMR s r vss vss sg13_hv_nmos w=3u l=1u
+
 * OUTPUT COPIES
 * iptat_int (5 units, 1.0 Iptat) into Y of the integrator
 XQ1a q1a vpg vddc vdd sg13_lv_pmos w=1u l=10u
