@@ -146,9 +146,10 @@ most of a budget, and *low* where it only costs margin.
        trim and of the supply bench at every corner), so four rows had no figure. The cause is a
        NaN in the PSP devices after a step that is too long for an edge inside it.
      - high
-     - Every deck steps through each fref edge in 1 ns steps (``benches/edge_steps.spice``), and
-       every loop-length deck also caps the step at 1 ns and keeps the tight tolerances
-       (``doc/failures.rst``).
+     - Every deck steps through each fref edge and the release in 1 ns steps
+       (``benches/edge_steps.spice``), and every loop-length deck also caps the step at 1 ns and
+       keeps the tight tolerances (``doc/failures.rst``). Not yet enough: in the CI run at
+       42b5aa3 the three tt 27 C decks stopped at 70.29 us, listed in ``signoff/pending``.
      - Every loop-length bench at every corner in CI (rows ``code_85c``, ``temp_error``,
        ``wakeup``, ``supply_sensitivity``)
    * - F2

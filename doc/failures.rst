@@ -93,9 +93,13 @@ jumps far across a ring edge, and keep the tight tolerances. The runs that led t
   edge. Without a cap ff 85 C stopped at 43.2 us.
 - The supply bench at tt with the tight tolerances, the edge steps and a 2 ns cap stopped at
   249.64 us, 341 ns after an fref edge and so outside the edge steps.
+- In the CI run at commit 42b5aa3 (1 ns cap, tight tolerances, edge steps after the fref edges
+  and the release), the three decks that run the whole macro at tt 27 C from release (``loop``,
+  ``wakeup`` and the trim's 27 C deck) all stopped at 70.29 us, 10 ns before an fref edge. The
+  stop is repeatable, so it can be taken apart with every node saved, which has not been done.
 
 Because the cause is inside the model's evaluation, a deck can still stop in this way, which fails
-its row rather than passing it.
+its row rather than passing it. This failure is not fixed yet.
 
 Core rings for 29 us after release
 ----------------------------------

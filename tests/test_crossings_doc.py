@@ -22,6 +22,12 @@ def write(tmp_path, cases):
     return crossings_doc.document(CONFIG, run_folder(tmp_path, cases), stamp)
 
 
+def bench_log(tmp_path, bench, crossing, name, text):
+    folder = tmp_path / "spec" / bench / crossing
+    folder.mkdir(parents=True)
+    (folder / name).write_text(text)
+
+
 def misses(text):
     return text.split("\nMisses\n")[1].split("\nNot run\n")[0]
 
@@ -50,9 +56,7 @@ def test_stretch_row_never_missed(tmp_path, cases):
 
 
 def test_missing_figure_listed_with_the_measurement_reason(tmp_path, cases):
-    folder = tmp_path / "spec" / "vco" / "ss_1p08V_85C"
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text("no figure: 1 ring edges between 23.5 and 30 us\n")
+    bench_log(tmp_path, "vco", "ss_1p08V_85C", "post.log", "no figure: 1 ring edges between 23.5 and 30 us\n")
     text = write(tmp_path, cases)
     assert "``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure" in text
     assert "The run says: 1 ring edges between 23.5 and 30 us." in text
@@ -83,17 +87,13 @@ def test_garbled_value_fails(tmp_path, cases):
 
 
 def test_ngspice_stop_named_when_the_measurement_is_silent(tmp_path, cases):
-    folder = tmp_path / "spec" / "ftoi" / "ff_1p32V_0C"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("c1_error_pct = 1\ndoAnalyses: TRAN:  Timestep too small; time = 8.4e-05\n")
+    bench_log(tmp_path, "ftoi", "ff_1p32V_0C", "run.log", "c1_error_pct = 1\ndoAnalyses: TRAN:  Timestep too small; time = 8.4e-05\n")
     text = write(tmp_path, cases)
     assert "The run says: ngspice: doAnalyses: TRAN:  Timestep too small; time = 8.4e-05." in text
 
 
 def test_value_dropped_by_signoff_is_quoted_from_the_measurement(tmp_path, cases):
-    folder = tmp_path / "spec" / "vco" / "ss_1p08V_85C"
-    folder.mkdir(parents=True)
-    (folder / "post.log").write_text("fvco_min_khz = 405.3\nlock_margin_pct = 28.05\nlock_vctl_offset_mv = 46.57\n")
+    bench_log(tmp_path, "vco", "ss_1p08V_85C", "post.log", "fvco_min_khz = 405.3\nlock_margin_pct = 28.05\nlock_vctl_offset_mv = 46.57\n")
     text = write(tmp_path, cases)
     assert "another crossing gave none, and post.log here prints lock_margin_pct = 28.05, " \
            "lock_vctl_offset_mv = 46.57." in text
