@@ -32,28 +32,46 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 ## Results
 
-All figures are from the schematic (estimated wire loads, no layout yet), from
-`signoff run signoff/hoiru.toml` run on 2026-12-22 at 23:45 UTC. Rows marked open are listed with
-their reasons in `signoff/pending`.
+Every figure is from the schematic (estimated wire loads, no layout yet). Most come from the CI run
+of 2026-12-23 at commit 42b5aa3, which was stopped after 82 minutes, before the supply, dropout,
+pd and late-fref benches and the faults had finished. The rest come from `signoff sim` runs of the
+same circuits earlier that day, as marked. Rows that fail are listed with their reasons in
+`signoff/pending`.
 
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| code_typ | 1805 to 1995 | 1911.6 | tt 27 C | met |
-| code_85c | 1805 to 4095 | 2278.7 (ss); no figure at tt and ff | all, 85 C | open: ngspice stops |
-| temp_error | +-2.5 C | no figure | all, 1.2 V | open: ngspice stops |
-| wakeup | at most 50 us | 32 us (tt), 26 us (ss); no figure at ff | all | open: ngspice stops |
-| settle_mismatch | at most 20 us | 15 to 16 us, 20 samples | ss 0 C 1.08 V | met |
-| startup | at most 20 us | 0 us | all | met |
-| integrator_stability | at least 45 deg | 89.4 to 90.2 deg (gain 46 to 49 dB) | all | met |
-| supply_sensitivity | at most 2 %/V | no figure | all | open: ngspice stops |
-| powerdown_current | at most 100 nA | 7.9 nA | ff 85 C 1.32 V | met |
-| active_power | at most 20 uW | 4.13 uW | tt 27 C | met |
-| model, logic and flow rows | | not built yet | | open |
+| Row | Limit | Figure | Corners | Run | Status |
+|---|---|---|---|---|---|
+| code_typ | 1805 to 1995 | no figure | tt 27 C | CI | open: ngspice stops at 70.29 us |
+| code_85c | 1805 to 4095 | 2311.1 (tt), 2322.5 (ss), 2297.4 (ff) | all, 85 C | CI | met |
+| temp_error | +-2.5 C | ss +0.69, +0.18, +1.44 C and ff +0.71, -0.16, +0.69 C at 0, 55, 85 C; no figure at tt | all, 1.2 V | CI | open: ngspice stops at tt |
+| wakeup | at most 50 us | no figure at tt; 21 us (ss), 26 us (ff) | all | CI | open: ngspice stops at tt |
+| settle_mismatch | at most 20 us | 17 us on all 20 samples | ss 0 C 1.08 V | CI | met |
+| startup | at most 20 us | 0 us (half Iptat at 0.76, 0.89 and 0.51 V of supply) | all | CI | met |
+| integrator_stability | at least 45 deg | 90.3 to 90.8 deg (gain 48.5 to 51.6 dB) | all | CI | met |
+| supply_sensitivity | at most 2 %/V | 1.22 (tt), 1.89 (ss), 1.32 (ff) | all, 27 C | sim | met |
+| supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | sim | missed (stretch) |
+| late_fref (own row) | at most 20 us | 16 (tt), 15 (ss), 17 (ff) us | all | sim | met |
+| active_power | at most 20 uW | no figure at tt 27 C; 4.98 uW at tt 85 C from the same bench | tt 27 C | CI | open: ngspice stops |
+| powerdown_current | at most 100 nA | not run on these circuits | ff 85 C 1.32 V | | |
+| fref_dropout (own row) | at most 50 us | not run on these circuits | tt | | |
+| model, logic and flow rows | | not built yet | | | open |
 
-Other figures from the same run: fPTAT 466.7 kHz at tt 27 C, Iptat 106.7 nA at ss 0 C and
-115.3 nA at ff 85 C, n_eff 1.10 to 1.13 over the mismatch samples, VDS of M1 and M2 at 11.3 and
-8.8 VT at ss 0 C. An earlier trim run at tt (2026-12-22, 22:40 UTC) read codes 1743.38, 1911.53 and
-2089.18 at 0, 27 and 55 C, which is +0.60 C at 0 C and -0.11 C at 55 C after the 27 C trim.
+The supply figures are from `signoff sim` runs of the supply bench without the start-up re-arm
+device XMR, which moves Iptat by 1 pA at 1.08 and 1.32 V, the ss and ff ones with a 2 ns step cap.
+The late-fref figures are from runs of the circuits as committed in 42b5aa3.
+Other figures of the CI run: fPTAT 560.9, 564.2 and 567.0 kHz at 85 C (ff, tt, ss), Iptat 105.4
+to 110.5 nA and n_eff 1.102 to 1.137 over the mismatch samples at ss 0 C.
+
+## CI time
+
+`.ci/run` installs make and rsync, runs `make test` with an empty HOME, and prints its wall time
+and the CPU time of all its processes. The CI run at 42b5aa3 was stopped after 82 minutes of wall
+time on 8 cores, having used 477 CPU-minutes (`time`, user and system), with about 20 loop-length
+decks done and the 3 supply decks just started. Each loop-length deck of 108 us took 23 to 28
+CPU-minutes with the 1 ns step cap, so the whole run needs roughly 700 CPU-minutes, seven times the
+budget of 100, and far more than 120 minutes on 2 cores. Nearly all of it is the 3200 us of
+whole-macro transients (the 4 loop runs, the trim's 12, the wake-up's 3, the supply staircase at
+3 corners and the fref dropout). This is open in
+`signoff/pending`.
 
 ## Use
 
@@ -64,7 +82,8 @@ make crossings  # outside CI: each block's shortest bench at the six crossings, 
 ```
 
 The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with numpy and pytest, and `signoff`, the sign-off command. `signoff run` judges every
+Python 3 with pip, and `signoff`, the sign-off command. `make` and `make test` install numpy and
+pytest from `requirements.txt` first. `signoff run` judges every
 row of the specification from the project's own benches. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
@@ -74,7 +93,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `spice/` | one hand-written subcircuit a block, and the top `hoiru_analog` |
 | `benches/` | ngspice decks, their post-processing, the trim command and the crossing configuration |
 | `hoiru/` | frequency extraction, bench figures and the one-point trim (Python, numpy) |
-| `scripts/` | the device table sweep (`make tables`) and the crossings document (`make crossings`) |
+| `scripts/` | the device table sweep (`make tables`), the crossings document (`make crossings`) and the decks' edge steps |
 | `tables/` | generated device tables |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
