@@ -51,7 +51,7 @@ same circuits earlier that day, as marked. Rows that fail are listed with their 
 | supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | sim | missed (stretch) |
 | late_fref (own row) | at most 20 us | 16 (tt), 15 (ss), 17 (ff) us | all | sim | met |
 | active_power | at most 20 uW | no figure at tt 27 C; 4.98 uW at tt 85 C from the same bench | tt 27 C | CI | open: ngspice stops |
-| powerdown_current | at most 100 nA | not run on these circuits | ff 85 C 1.32 V | | |
+| powerdown_current | at most 100 nA | not run on these circuits; 0.3 to 7.5 nA at the six crossings of e69bb9d | ff 85 C 1.32 V | | |
 | fref_dropout (own row) | at most 50 us | not run on these circuits | tt | | |
 | model, logic and flow rows | | not built yet | | | open |
 
