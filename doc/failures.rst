@@ -96,7 +96,11 @@ jumps far across a ring edge, and keep the tight tolerances. The runs that led t
 - In the CI run at commit 42b5aa3 (1 ns cap, tight tolerances, edge steps after the fref edges
   and the release), the three decks that run the whole macro at tt 27 C from release (``loop``,
   ``wakeup`` and the trim's 27 C deck) all stopped at 70.29 us, 10 ns before an fref edge. The
-  stop is repeatable, so it can be taken apart with every node saved, which has not been done.
+  stop is repeatable. The loop deck at tt 27 C run alone with every node saved stopped at the
+  same 70.29 us (11 minutes of CPU). Its last steps shrank from 1 ns to 0.44 ns while the vco's
+  level-restorer node s2 rose from 0.14 to 0.75 V and fptat fell from 1.19 to 0.88 V through the
+  output inverter (xmo1) into the fptat nonoverlap's input gate, so this stop is on a falling
+  fptat edge, not on an fref edge. No node was NaN at the last saved point.
 
 Because the cause is inside the model's evaluation, a deck can still stop in this way, which fails
 its row rather than passing it. This failure is not fixed yet.
