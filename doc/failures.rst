@@ -102,8 +102,25 @@ jumps far across a ring edge, and keep the tight tolerances. The runs that led t
   output inverter (xmo1) into the fptat nonoverlap's input gate, so this stop is on a falling
   fptat edge, not on an fref edge. No node was NaN at the last saved point.
 
-Because the cause is inside the model's evaluation, a deck can still stop in this way, which fails
-its row rather than passing it. This failure is not fixed yet.
+- The tt 27 C loop deck rebuilt from the sources and run alone to 72 us stopped at the same
+  70.29 us with the tight tolerances and the 1 ns cap (533 s of CPU). With a 0.8 ns cap it ran to
+  the end (607 s), as it did with default tolerances and the 1 ns cap (430 s), with 2 fF instead of
+  1 fF on s1 and s2 (553 s), and with ``trtol=1`` (674 s). Default tolerances gave the same fPTAT
+  period over 41 to 69 us as the tight ones to 1 ppm and the same mean supply current to 0.01 %.
+- Without a cap the step grows to the 10 ns of ``tstep``. With default tolerances the deck then
+  stopped at 20.25 us, and the dump showed steps of 10 ns while the vco's level-restorer node s1
+  rose from 0.04 to 0.42 V and s2 began to fall, so the next step would have carried fptat through
+  its whole edge. ``itl4=100`` stopped at the same point, ``gmin=1e-10`` and 2 fF on s1 and s2 at
+  24.66 us, ``maxord=1`` at 16.79 us, ``trtol=1`` at 4.72 us (again on an s1 edge) and
+  ``cshunt=1e-15`` at 37.50 us.
+
+So the stops that remain fall on the edges of the vco's level restorer and output buffer, and the
+cap only makes them rare. Each loop-length deck therefore checks where its transient ended, and a
+run that stopped short is made once more with a 0.8 ns cap. A second stop leaves a short record,
+which ``benches/post.py`` and ``benches/trim.py`` refuse, so the row fails. Default tolerances
+would save a fifth of the CPU time, but with a 2 ns cap they stopped more decks than the tight
+ones, so the loop-length decks keep the tight tolerances. The cause inside the model's evaluation
+is not fixed.
 
 Core rings for 29 us after release
 ----------------------------------
