@@ -45,7 +45,7 @@ crossings: deps
 	   echo "commit = $$(git rev-parse HEAD)"; \
 	   if [ -z "$$(git status --porcelain)" ]; then echo "tree = clean"; else echo "tree = modified"; fi; \
 	} > build/crossings.stamp
-	@{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) --out $(CROSSING_RUN) -j 2; \
+	@{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) --out $(CROSSING_RUN) -j $(JOBS); \
 	   echo "status = $$?" > build/crossings.status; } 2>&1 | tee build/crossings.log
 	@cat build/crossings.status >> build/crossings.stamp
 	$(PYTHON) scripts/crossings_doc.py benches/crossings.toml $(CROSSING_RUN) build/crossings.stamp > doc/crossings.rst.new

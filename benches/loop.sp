@@ -19,17 +19,10 @@ Xdut vdd 0 pd fref vref fptat hoiru_analog
 Cload fptat 0 10f
 
 * The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
-* ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
-* stops short is made once more with a 0.8 ns cap, and a second stop leaves a short record that
-* benches/post.py refuses.
+* ring can turn every PSP device's operating point into NaN, and ngspice then stops.
 .control
 save v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)
 tran 10n 108u 0 1n
-let last = time[length(time) - 1]
-if last < 0.000107989
-  echo run again with a 0.8 ns cap after a stop at $&last s
-  tran 10n 108u 0 0.8n
-end
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)

@@ -101,7 +101,6 @@ jumps far across a ring edge, and keep the tight tolerances. The runs that led t
   level-restorer node s2 rose from 0.14 to 0.75 V and fptat fell from 1.19 to 0.88 V through the
   output inverter (xmo1) into the fptat nonoverlap's input gate, so this stop is on a falling
   fptat edge, not on an fref edge. No node was NaN at the last saved point.
-
 - The tt 27 C loop deck rebuilt from the sources and run alone to 72 us stopped at the same
   70.29 us with the tight tolerances and the 1 ns cap (533 s of CPU). With a 0.8 ns cap it ran to
   the end (607 s), as it did with default tolerances and the 1 ns cap (430 s), with 2 fF instead of
@@ -113,14 +112,20 @@ jumps far across a ring edge, and keep the tight tolerances. The runs that led t
   its whole edge. ``itl4=100`` stopped at the same point, ``gmin=1e-10`` and 2 fF on s1 and s2 at
   24.66 us, ``maxord=1`` at 16.79 us, ``trtol=1`` at 4.72 us (again on an s1 edge) and
   ``cshunt=1e-15`` at 37.50 us.
+- In the CI run at commit 08102ba each loop-length deck checked where its transient ended and ran
+  once more with a 0.8 ns cap after a stop. Only the three tt 27 C decks stopped (again at
+  70.29 us), and their second runs went to the end: code 1932.11, active power 4.14 uW, wake-up
+  32 us, and trim errors of +0.53, +0.01 and +0.87 C at 0, 55 and 85 C. ``signoff`` refuses a
+  plain deck whose log holds the stop, so the loop and wake-up figures were not judged, while the
+  trim, which runs its own decks, passed. The retry was taken out again, so that every deck is
+  judged the same way.
 
 So the stops that remain fall on the edges of the vco's level restorer and output buffer, and the
-cap only makes them rare. Each loop-length deck therefore checks where its transient ended, and a
-run that stopped short is made once more with a 0.8 ns cap. A second stop leaves a short record,
-which ``benches/post.py`` and ``benches/trim.py`` refuse, so the row fails. Default tolerances
-would save a fifth of the CPU time, but with a 2 ns cap they stopped more decks than the tight
-ones, so the loop-length decks keep the tight tolerances. The cause inside the model's evaluation
-is not fixed.
+1 ns cap only makes them rare. A 0.8 ns cap would change every deck's trajectory, with no run yet
+to show that the other decks still finish, and would cost about a seventh more. Default
+tolerances would save a fifth of the CPU time, but with a 2 ns cap they stopped more decks than
+the tight ones, so the loop-length decks keep the tight tolerances and the 1 ns cap. The cause
+inside the model's evaluation is not fixed, and the rows of the tt 27 C decks stay open.
 
 Core rings for 29 us after release
 ----------------------------------
