@@ -291,3 +291,18 @@ post-processing with "record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s"
 step times, rounded past the last time point.
 
 *Fix:* the run and the last vctl level go on to 131 us.
+
+The start-up fault is not caught
+--------------------------------
+
+*Seen:* in the CI run at 08102ba the planted fault ``dead_startup`` (the injectors' gates on
+vddc) gave 44 us at ss, which fails the start-up row, and 0 us at tt, where the core starts on
+leakage. At ff 85 C the patched ``ptat_start`` stopped on the PSP NaN at 81.80 us, so the row
+gave an error at ff, and ``signoff`` counts an error as no catch.
+
+*Cause:* not found yet. The patched deck stopped at the same 81.8024 us with no step cap and
+with a 1 ns cap, where the supply ramp is at 1.08 V and the core without its start-up sits at zero
+current with its nodes set by leakage. With a 2 ns cap it ran to the end and read 0 us at ff, as
+at tt, so once the stop is cured the fault is still caught at ss only.
+
+*Fix:* none yet. The fault is listed in ``signoff/pending``.
