@@ -305,4 +305,7 @@ with a 1 ns cap, where the supply ramp is at 1.08 V and the core without its sta
 current with its nodes set by leakage. With a 2 ns cap it ran to the end and read 0 us at ff, as
 at tt, so once the stop is cured the fault is still caught at ss only.
 
-*Fix:* none yet. The fault is listed in ``signoff/pending``.
+*Fix:* none committed yet, and the fault is listed in ``signoff/pending``. With a 2 ns cap the
+unpatched ``ptat_start`` read the same figures at all three corners (0 us, half Iptat at 0.756,
+0.891 and 0.510 V), and the patched one read 44 us at ss and ran to the end at ff (``signoff sim``
+runs at a59c945 with the cap added), so the cap is the candidate fix for the next full CI run.

@@ -71,7 +71,7 @@ and the CPU time of all its processes. On this machine (8 cores):
 | Run | Wall time | CPU time |
 |---|---|---|
 | 08102ba, with the 0.8 ns reruns of the three tt 27 C decks | 108 min | 648 CPU-minutes |
-| c3aaecf, one run for each deck | CI_WALL | CI_CPU |
+| c3aaecf, one run for each deck (SIGNOFF OPEN, exit 0), with a few core-level runs beside it for part of the time | 112 min | 665 CPU-minutes |
 
 Nearly all of it is about 3100 us of whole-macro transients (4 loop runs, the trim's 12, 3 wake-up
 runs, the supply staircase of 289 us at 3 corners and the 256 us fref dropout), at about 8 s of CPU
