@@ -3,17 +3,26 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_27C
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps loop tables pytest signoff test crossings clean
+.PHONY: all deps layout loop tables pytest signoff test crossings clean
 
 all: loop
 
 # LOOP AT TYPICAL
-loop: deps
+loop: layout
 	signoff sim signoff/hoiru.toml loop --corner $(CORNER) --at temp=27
 
 # PYTHON PACKAGES
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# LAYOUT
+# The PNG is small and committed; the GDS stays under build/.
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: deps
+	$(PYTHON) layout/ptat_core.py
+	klayout -zz -r layout/render.py -rd gds=build/gds/ptat_core.gds -rd png=doc/ptat_core_layout.png
 
 # DEVICE TABLES
 tables: deps
@@ -23,7 +32,7 @@ tables: deps
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \

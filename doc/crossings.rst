@@ -49,9 +49,9 @@ without a limit is printed only.
 Run
 ---
 
-This file was written by ``make crossings`` from the run of 2026-12-23 05:51 UTC at commit
-e69bb9dd7761 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
-bench below at every crossing, two ngspice processes at a time, and
+This file was written by ``make crossings`` from the run of 2026-12-23 18:52 UTC at commit
+97dfdb46f665 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
+bench below at every crossing, and
 ``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited
 with status 1. Every figure is from the schematic.
 
@@ -123,34 +123,34 @@ Integrator amplifier in the integrator's network (``integrator_ac``)
      - ugf_khz (kHz)
      - Verdict
    * - ss_1p08V_85C
-     - 90.15
-     - 47.2
-     - 758.5
+     - 90.8
+     - 49.79
+     - 913.4
      - met
    * - ff_1p32V_0C
-     - 89.25
-     - 47.23
-     - 1092
+     - 90.07
+     - 50.69
+     - 1240
      - met
    * - ff_1p08V_85C
-     - 89.63
-     - 45.5
-     - 1005
+     - 90.75
+     - 47.32
+     - 1138
      - met
    * - ss_1p32V_0C
-     - 89.62
-     - 48.27
-     - 907.9
+     - 90.23
+     - 51.73
+     - 1039
      - met
    * - ff_wcs_1p08V_85C
-     - 89.84
-     - 45.5
-     - 827.3
+     - 90.73
+     - 47.32
+     - 938.5
      - met
    * - ss_bcs_1p32V_0C
-     - 89.36
-     - 48.27
-     - 1104
+     - 90.15
+     - 51.73
+     - 1259
      - met
 
 ftoi (``ftoi``)
@@ -198,22 +198,22 @@ Power-down current of the analog blocks (``pd``)
      - ipd_na (nA), at most 100
      - Verdict
    * - ss_1p08V_85C
-     - 1.91
+     - 2.66
      - met
    * - ff_1p32V_0C
-     - 0.8975
+     - 0.8994
      - met
    * - ff_1p08V_85C
-     - 7.477
+     - 8.393
      - met
    * - ss_1p32V_0C
-     - 0.2691
+     - 0.2694
      - met
    * - ff_wcs_1p08V_85C
-     - 7.477
+     - 8.393
      - met
    * - ss_bcs_1p32V_0C
-     - 0.2689
+     - 0.269
      - met
 
 Nonoverlap (``nonoverlap``)
@@ -243,7 +243,7 @@ Nonoverlap (``nonoverlap``)
    * - ff_1p08V_85C
      - 2.699
      - 2.701
-     - 2.637
+     - 2.636
      - 2.658
      - met
    * - ss_1p32V_0C
@@ -324,12 +324,12 @@ vco (``vco``)
 Misses
 ------
 
-- ``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
-- ``vco`` at ff_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
-- ``vco`` at ff_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
-- ``vco`` at ss_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
-- ``vco`` at ff_wcs_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
-- ``vco`` at ss_bcs_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: record 0 to 0.00013 s does not cover 2.2e-05 to 0.00013 s.
+- ``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 28.4032, lock_vctl_offset_mv = 45.7653.
+- ``vco`` at ff_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 29.1822, lock_vctl_offset_mv = -16.9707.
+- ``vco`` at ff_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.1651, lock_vctl_offset_mv = 36.0535.
+- ``vco`` at ss_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 37.968, lock_vctl_offset_mv = 0.353253.
+- ``vco`` at ff_wcs_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.8669, lock_vctl_offset_mv = 36.0975.
+- ``vco`` at ss_bcs_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.0302e-05, timestep = 1.25e-20: trouble with node "pd".
 
 Not run
 -------

@@ -305,7 +305,24 @@ with a 1 ns cap, where the supply ramp is at 1.08 V and the core without its sta
 current with its nodes set by leakage. With a 2 ns cap it ran to the end and read 0 us at ff, as
 at tt, so once the stop is cured the fault is still caught at ss only.
 
-*Fix:* none committed yet, and the fault is listed in ``signoff/pending``. With a 2 ns cap the
-unpatched ``ptat_start`` read the same figures at all three corners (0 us, half Iptat at 0.756,
-0.891 and 0.510 V), and the patched one read 44 us at ss and ran to the end at ff (``signoff sim``
-runs at a59c945 with the cap added), so the cap is the candidate fix for the next full CI run.
+*Fix:* ``ptat_start`` caps its step at 2 ns. With the cap the unpatched deck read the same
+figures at all three corners (0 us, half Iptat at 0.756, 0.891 and 0.510 V) on the schematic. Once
+the core was drawn, the fault patches the layout script as well as the schematic, so that the
+extraction still matches, and the patched deck on the extraction read 0, 44 and 0 us at tt, ss
+and ff with every run to its end (``signoff sim`` runs on the tree that drew the core).
+
+The drawn Cs2 is 5 % larger than its units
+------------------------------------------
+
+*Seen:* on the first extraction of the drawn core, ``ptat_settle`` at tt read Iptat 113.22 nA
+against 107.93 nA on the schematic, 4.9 % more. The code at 27 C would have gone from about 1932
+to about 2027, over the limit of 1995.
+
+*Cause:* Magic extracts 115 fF from cs2 to vss, nearly all of it between each unit's TopMetal1
+plate and its own Metal5 bottom plate (area and side overlap outside the cap_cmim model), about
+4.8 fF on each 73.5 fF unit. The charge that Cs2 takes from R each cycle grows with it.
+
+*Fix:* Cs2 is 23 units in the schematic and in the layout, and the unit left over in the array
+is a dummy. On the extraction ``ptat_settle`` reads 108.38 nA at tt and the loop at tt 27 C reads
+code 1937.9 (``signoff sim`` runs). On the schematic alone, which only the crossing runs
+simulate, the core now runs 4 % low.

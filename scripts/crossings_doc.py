@@ -187,7 +187,7 @@ def document(config_path, run, stamp):
     lines += [
         f"This file was written by ``{COMMAND}`` from the run of {stamp['date']} at commit",
         f"{stamp['commit'][:12]} on {state}. The target runs ``signoff sim {config_path}`` on every",
-        "bench below at every crossing, two ngspice processes at a time, and",
+        "bench below at every crossing, and",
         f"``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited",
         f"with status {stamp['status']}. Every figure is from the {' and '.join(netlists) or 'schematic'}.",
         "",

@@ -62,8 +62,9 @@ XP3e p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XPC3 vbc2 vpg p3a vdd sg13_lv_pmos w=16u l=1u
 
 * SWITCHED-CAPACITOR RESISTOR
-* Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 24 units, because n_eff
-* of the chosen pair is near 1.1 and 26 units would put the code over 1995. XSR and XSG are equal,
+* Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 23 units. On the schematic
+* 24 units put the code near 1930, but the drawn top plates add about 5 % to each unit through their
+* fringe to the bottom plates, so the drawn 23 give the code of 24. XSR and XSG are equal,
 * because each leaves half its channel charge on Cs2 with opposite effect on the charge drawn from
 * R, so their supply terms cancel. At 1 um XSR's resistance let Cs2 lag R by a supply-dependent
 * amount at the end of phr1 (0.7 %/V in the charge per cycle); at 4 um it is 0.3 %/V.
@@ -92,7 +93,6 @@ XCs2_20 cs2 vss cap_cmim w=7u l=7u
 XCs2_21 cs2 vss cap_cmim w=7u l=7u
 XCs2_22 cs2 vss cap_cmim w=7u l=7u
 XCs2_23 cs2 vss cap_cmim w=7u l=7u
-XCs2_24 cs2 vss cap_cmim w=7u l=7u
 
 * HOLD CAPACITOR
 * Cp is 60 units of the same array (4.5 pF), drawn here as six ten-unit plates of equal area. With
@@ -155,31 +155,5 @@ XKG g pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKA a1 pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKB vbc pd vss vss sg13_hv_nmos w=0.5u l=0.45u
 XKS s pd vss vss sg13_hv_nmos w=0.5u l=0.45u
-
-* WIRE LOADS
-Cw_vddc vddc vss 2f
-Cw_d1 d1 vss 1f
-Cw_d2 d2 vss 1f
-Cw_g g vss 2f
-Cw_r r vss 2f
-Cw_a1 a1 vss 1f
-Cw_vbc vbc vss 1f
-Cw_vbc2 vbc2 vss 1f
-Cw_x2 x2 vss 1f
-Cw_vpg vpg vss 2f
-Cw_p1a p1a vss 1f
-Cw_p2a p2a vss 1f
-Cw_p3a p3a vss 1f
-Cw_cs2 cs2 vss 2f
-Cw_s s vss 1f
-Cw_ps ps vss 1f
-Cw_q1a q1a vss 1f
-Cw_q2a q2a vss 1f
-Cw_q3a q3a vss 1f
-Cw_q4a q4a vss 1f
-Cw_iptat_int iptat_int vss 2f
-Cw_iptat_vco iptat_vco vss 2f
-Cw_ibias_int ibias_int vss 2f
-Cw_ibias_vco ibias_vco vss 2f
 
 .ends ptat_core

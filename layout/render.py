@@ -1,0 +1,15 @@
+# Renders a GDS to a small PNG with the kit's layer colours. Run as
+# klayout -zz -r layout/render.py -rd gds=FILE -rd png=FILE
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, int(width) if "width" in globals() else 900, int(height) if "height" in globals() else 1200)
