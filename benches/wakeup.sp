@@ -1,7 +1,7 @@
 Hoiru wake-up from power-down release
 .include spice/hoiru_analog.spice
 .option num_threads=1
-.options method=gear reltol=1e-3 rshunt=1e12 chgtol=1e-16 abstol=1e-13 vntol=1e-5
+.options method=gear reltol=1e-3 rshunt=1e12
 .include benches/edge_steps.spice
 
 * SUPPLY AND PINS
