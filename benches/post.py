@@ -11,7 +11,7 @@ from hoiru.waves import MeasurementError
 HELD = "v(xdut.xvco.hold)"
 RELEASE = 1e-6          # pd falls at 1 us in every loop deck
 RAMP_END = 100e-6       # ptat_start supply ramp
-CS2 = 23 * 78.3e-15     # 23 drawn cap_cmim units of 7 um x 7 um with their plate fringe
+CS2 = 22 * 80.0e-15     # 22 drawn cap_cmim units of 7 um x 7 um with their plate fringe
 SUPPLY_STEP = 0.12
 SUPPLY_WINDOWS = ((0.0, 41e-6), (-SUPPLY_STEP, 131e-6), (SUPPLY_STEP, 222e-6))   # benches/supply.sp
 PHASE_START = 1.5e-6    # nonoverlap gaps are read after the first cycle

@@ -120,12 +120,16 @@ jumps far across a ring edge, and keep the tight tolerances. The runs that led t
   trim, which runs its own decks, passed. The retry was taken out again, so that every deck is
   judged the same way.
 
+- Once the core was drawn and every deck simulated its extraction, the tt 27 C loop and wake-up
+  decks ran to the end with the tight tolerances and the 1 ns cap (code 1937.9, wake-up 31 us),
+  but the trim's tt 85 C deck stopped at 15.02 us. That deck alone ran to the end with a cap of
+  0.5, 0.8, 0.9 or 1.2 ns and the tight tolerances, and with default tolerances and the 1 ns cap,
+  with fPTAT over 40 to 104 us within 0.015 % across the five runs.
+
 So the stops that remain fall on the edges of the vco's level restorer and output buffer, and the
-1 ns cap only makes them rare. A 0.8 ns cap would change every deck's trajectory, with no run yet
-to show that the other decks still finish, and would cost about a seventh more. Default
-tolerances would save a fifth of the CPU time, but with a 2 ns cap they stopped more decks than
-the tight ones, so the loop-length decks keep the tight tolerances and the 1 ns cap. The cause
-inside the model's evaluation is not fixed, and the rows of the tt 27 C decks stay open.
+1 ns cap only makes them rare, and which deck stops moves with any change of the circuit. The
+loop-length decks now use ngspice's default tolerances with the 1 ns cap, which cost about a
+fifth less CPU time than the tight ones. The cause inside the model's evaluation is not fixed.
 
 Core rings for 29 us after release
 ----------------------------------

@@ -124,8 +124,9 @@ row_bottom = [0.0]
 tracks = {}
 
 
-def row(devices, gap=1.2, x0=0.0):
-    """Draws one row of devices from x0 with its channel of tracks above it."""
+def row(devices, gap=1.2, x0=0.0, first=()):
+    """Draws one row of devices from x0 with its channel of tracks above it, the nets in first
+    on the lowest tracks."""
     y = row_bottom[0] + 1.0
     x = x0
     stubs = []
@@ -144,7 +145,7 @@ def row(devices, gap=1.2, x0=0.0):
     if any(device.thick for device in devices):
         rect(THICKOX, x0, y - 0.7, x, y + tallest + 1.0)
 
-    nets = []
+    nets = list(first)
     for net, _, _ in stubs:
         if net not in nets:
             nets.append(net)
@@ -301,7 +302,8 @@ def main():
          Mos("XKA", "nmosHV", 0.5, 0.45, "a1", "pd", "vss"),
          Mos("XKB", "nmosHV", 0.5, 0.45, "vbc", "pd", "vss"),
          Mos("XKS", "nmosHV", 0.5, 0.45, "s", "pd", "vss"),
-         Tap("vss", False)])
+         Tap("vss", False)],
+        first=["cs2", "vss"])
     row_bottom[0] += 1.5
 
     row([Tap("vdd", True),
@@ -327,24 +329,28 @@ def main():
          Mos("XQC4", "pmos", 16, 1, "ibias_int", "vpg", "q4a"),
          Tap("vdd", True)])
 
-    # Cs2 and Cs in one 5 x 5 array of 7u units, Cs in the middle, a dummy in the one unit left over
-    # and a ring of dummies around
+    # Cs2 and Cs in one 5 x 5 array of 7u units, Cs in the middle, dummies in the two corner units
+    # left over and a ring of dummies around
     grid = []
     for r in range(7):
         line = []
         for c in range(7):
-            if r in (0, 6) or c in (0, 6) or (r, c) == (1, 1):
+            if r in (0, 6) or c in (0, 6) or (r, c) in ((1, 1), (5, 5)):
                 line.append("vss")
             elif (r, c) == (3, 3):
                 line.append("s")
             else:
                 line.append("cs2")
         grid.append(line)
-    y = cap_array(7, 7, 7, grid, 2.0, row_bottom[0] + 3.0, ["vss", "cs2", "s"])
+    y = cap_array(7, 7, 7, grid, 2.0, row_bottom[0] + 3.0, ["cs2", "vss", "s"])
     y = cap_array(22.14, 3, 2, [["r"] * 3] * 2, 2.0, y + 2.0, ["vss", "r"])
     row_bottom[0] = y + 1.0
 
+    # cs2 between the vdd and vss spines and under its own tracks next to vss only. A few fF from
+    # cs2 to phr1 or a1 take a fixed charge each cycle, which steepened the code against temperature.
     nets = sorted(tracks, key=lambda net: (net not in PORTS, net))
+    nets.remove("cs2")
+    nets.insert(nets.index("vss"), "cs2")
     spines(nets, x_left - 0.5)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)

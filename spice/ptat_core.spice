@@ -62,9 +62,9 @@ XP3e p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XPC3 vbc2 vpg p3a vdd sg13_lv_pmos w=16u l=1u
 
 * SWITCHED-CAPACITOR RESISTOR
-* Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 23 units. On the schematic
-* 24 units put the code near 1930, but the drawn top plates add about 5 % to each unit through their
-* fringe to the bottom plates, so the drawn 23 give the code of 24. XSR and XSG are equal,
+* Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 22 units. On the schematic
+* 24 units put the code near 1930, but the drawn top plates add about 9 % to each unit through their
+* fringe to the bottom plates, so the drawn 22 give the code of 24. XSR and XSG are equal,
 * because each leaves half its channel charge on Cs2 with opposite effect on the charge drawn from
 * R, so their supply terms cancel. At 1 um XSR's resistance let Cs2 lag R by a supply-dependent
 * amount at the end of phr1 (0.7 %/V in the charge per cycle); at 4 um it is 0.3 %/V.
@@ -92,7 +92,6 @@ XCs2_19 cs2 vss cap_cmim w=7u l=7u
 XCs2_20 cs2 vss cap_cmim w=7u l=7u
 XCs2_21 cs2 vss cap_cmim w=7u l=7u
 XCs2_22 cs2 vss cap_cmim w=7u l=7u
-XCs2_23 cs2 vss cap_cmim w=7u l=7u
 
 * HOLD CAPACITOR
 * Cp is 60 units of the same array (4.5 pF), drawn here as six ten-unit plates of equal area. With
