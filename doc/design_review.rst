@@ -62,7 +62,7 @@ most of a budget, and *low* where it only costs margin.
      - With Cs2:Cs1 = 25:5 and top-plate parasitics the code falls under 1805.
      - medium
      - Cs2 is set from the simulated code with parasitics counted; with n_eff near 1.11 it was
-       24 units on the schematic, and is 23 drawn units, whose plate fringe adds about 5 %.
+       24 units on the schematic, and is 22 drawn units, whose plate fringe adds about 9 %.
      - ``loop`` bench at tt, row ``code_typ``
    * - R8
      - A Cs1 packet with no capacitor at Y kicks vctl off the steering pair's range and leaves a

@@ -315,8 +315,8 @@ the core was drawn, the fault patches the layout script as well as the schematic
 extraction still matches, and the patched deck on the extraction read 0, 44 and 0 us at tt, ss
 and ff with every run to its end (``signoff sim`` runs on the tree that drew the core).
 
-The drawn Cs2 is 5 % larger than its units
-------------------------------------------
+The drawn Cs2 is larger than its units
+--------------------------------------
 
 *Seen:* on the first extraction of the drawn core, ``ptat_settle`` at tt read Iptat 113.22 nA
 against 107.93 nA on the schematic, 4.9 % more. The code at 27 C would have gone from about 1932
@@ -326,7 +326,28 @@ to about 2027, over the limit of 1995.
 plate and its own Metal5 bottom plate (area and side overlap outside the cap_cmim model), about
 4.8 fF on each 73.5 fF unit. The charge that Cs2 takes from R each cycle grows with it.
 
-*Fix:* Cs2 is 23 units in the schematic and in the layout, and the unit left over in the array
-is a dummy. On the extraction ``ptat_settle`` reads 108.38 nA at tt and the loop at tt 27 C reads
-code 1937.9 (``signoff sim`` runs). On the schematic alone, which only the crossing runs
-simulate, the core now runs 4 % low.
+*Fix:* fewer units, after the next entry. Cs2 is 22 units in the schematic and in the layout, and
+the two units left over in the array are dummies.
+
+The drawn core steepened the code against temperature
+-----------------------------------------------------
+
+*Seen:* with 23 units the drawn core gave the right code at 27 C (loop at tt, 1937.9), but the
+trim's codes at tt were 1760.7, 1937.5, 2125.4 and 2332.4 at 0, 27, 55 and 85 C, so the error
+after the trim reached +3.19 C at tt, +3.59 C at ss and +3.03 C at ff at 85 C, against 2.5 C
+(``signoff sim`` of the trim at every corner). On the schematic it had been at most +1.44 C.
+
+*Cause:* about 28 fF from cs2 to nets that move in each cycle: 4.1 fF to phr1, 1.0 fF to phr2,
+4.0 fF to r, 9.4 fF to a1 (their spines were neighbours) and 8.5 fF to s (neighbouring tracks
+under the capacitor array). Such a cap takes a fixed charge each cycle, nearly independent of
+temperature, while Cs2 V(R) grows with it, so the deficit is largest when cold. With the
+extracted netlist edited outside signoff, the Iptat ratio between 85 C and 27 C at tt was 1.1978
+with no wiring caps, 1.1984 with only the 114 fF from cs2 to vss, and 1.2053 with only the cs2
+caps to the other nets.
+
+*Fix:* the layout keeps cs2 beside static nets only: its spine sits between the vdd and vss
+spines, its track in the switch row is the lowest, with vss next to it, and under the capacitor
+array it has vss on one side. Its caps to phr1, phr2 and r are now under 1.2 fF each, and the
+ratio is 1.1963, as on the schematic (1.1972). That removed the deficit, so Iptat at 27 C rose
+5 % again, and Cs2 went from 23 to 22 units: ``ptat_settle`` reads 108.66 nA at tt 27 C
+(``signoff sim`` runs on the drawn core).

@@ -26,8 +26,8 @@ while Cs1, clocked at fPTAT, takes fPTAT Cs1 vref out of y, so in lock
 
     code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
 
-with Cs2:Cs1 = 23:5 units of 7 um x 7 um cap_cmim. Each drawn Cs2 unit is about 5 % larger than
-the model through its plates' fringe, so the drawn 23 units do what 24 do on the schematic.
+with Cs2:Cs1 = 22:5 units of 7 um x 7 um cap_cmim. Each drawn Cs2 unit is about 9 % larger than
+the model through its plates' fringe, so the drawn 22 units do what 24 do on the schematic.
 Design notes are in `doc/`: the review of the
 plan (`doc/design_review.rst`), the failures met and their fixes (`doc/failures.rst`), the
 device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`doc/crossings.rst`).
@@ -78,12 +78,13 @@ made by KLayout in its own process (`layout/pcell.py`) and placed with gdstk. `m
 |---|---|
 | M1 and the eight M2 units (8u/10u) | 3 x 3 common centroid, M1 in the middle, a ring of dummies, a substrate tap between units |
 | pMOS mirror units (1u/10u) | the 33 units of the eight branches spread over one array of four rows of nine, dummies at the row ends, well taps every two units |
-| Cs2 (23 units) and Cs | one 5 x 5 array of identical 7 um units with Cs in the middle, one dummy unit and a ring of dummies; every unit drops its plates to its own tracks |
+| Cs2 (22 units) and Cs | one 5 x 5 array of identical 7 um units with Cs in the middle, two dummy units and a ring of dummies; every unit drops its plates to its own tracks |
 | Cp | six 22.14 um plates |
 | cascodes, follower, switches, start-up, pulls | rows of their own, thick-oxide rows under one ThickGateOx |
 
 Every terminal rises on a Metal2 stub to a Metal3 track of its net over its row, and every track
 ends on a Metal4 spine of its net at the left edge. The ports are labelled on the spines' Metal4.
+cs2 runs beside static nets only (`doc/failures.rst`).
 The layout has no DRC errors in the kit's KLayout deck and matches the schematic in LVS, and
 every row of `signoff/hoiru.toml` simulates its extraction (capacitance only).
 
