@@ -32,13 +32,15 @@ tables: deps
 pytest: deps
 	$(PYTHON) -m pytest -q
 
+# Every configuration runs, and the target fails at the end if any of them failed.
 signoff: layout
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		signoff run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: tables pytest signoff
 

@@ -2,6 +2,7 @@ Hoiru PTAT generator settling from power-down release
 .option num_threads=1
 .options method=gear reltol=1e-3 rshunt=1e12
 .include benches/edge_steps.spice
+.include spice/nonoverlap.spice
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}

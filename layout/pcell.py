@@ -1,5 +1,3 @@
-# Writes one IHP PCell to its own GDS. Run by ptat_core.py as
-# klayout -zz -r layout/pcell.py -rd pcell=nmos -rd name=CELL -rd params=JSON -rd out=FILE
 import json
 
 import pya

@@ -1,9 +1,3 @@
-"""Draws the PTAT generator ptat_core on SG13G2 from the kit's PCells.
-
-Every device terminal is brought up on a Metal2 stub to a Metal3 track of its net in the
-channel above its row, and every track ends on a Metal4 spine of its net at the left edge.
-The capacitor units drop their plates to Metal3 tracks that run under them.
-"""
 import json
 import os
 import subprocess
@@ -119,6 +113,9 @@ class Tap:
 
 
 # ROWS AND CHANNELS
+# Every terminal rises on a Metal2 stub to a Metal3 track of its net in the channel above its row,
+# and every track ends on a Metal4 spine of its net at the left edge. The capacitor units drop
+# their plates on Metal4 to Metal3 tracks that run under them.
 stubs_by_channel = []
 row_bottom = [0.0]
 tracks = {}

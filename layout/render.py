@@ -1,5 +1,3 @@
-# Renders a GDS to a small PNG with the kit's layer colours. Run as
-# klayout -zz -r layout/render.py -rd gds=FILE -rd png=FILE
 import os
 
 import pya
