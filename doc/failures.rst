@@ -129,7 +129,8 @@ jumps far across a ring edge, and keep the tight tolerances. The runs that led t
 So the stops that remain fall on the edges of the vco's level restorer and output buffer, and the
 1 ns cap only makes them rare, and which deck stops moves with any change of the circuit. The
 loop-length decks now use ngspice's default tolerances with the 1 ns cap, which cost about a
-fifth less CPU time than the tight ones. The cause inside the model's evaluation is not fixed.
+fifth less CPU time than the tight ones. In the CI run at e0b0523 every loop-length deck ran to
+the end with them. The cause inside the model's evaluation is not fixed.
 
 Core rings for 29 us after release
 ----------------------------------
@@ -351,3 +352,35 @@ array it has vss on one side. Its caps to phr1, phr2 and r are now under 1.2 fF 
 ratio is 1.1963, as on the schematic (1.1972). That removed the deficit, so Iptat at 27 C rose
 5 % again, and Cs2 went from 23 to 22 units: ``ptat_settle`` reads 108.66 nA at tt 27 C
 (``signoff sim`` runs on the drawn core).
+
+The drawn core raised the supply sensitivity
+--------------------------------------------
+
+*Seen:* in the CI run at e0b0523, on the drawn and extracted core, the supply bench read 1.95 %/V
+at tt, 2.58 %/V at ss and 1.95 %/V at ff, against 2 %/V (1.20, 1.91 and 1.32 %/V on the
+schematic). ``ptat_settle`` at ss 0 C alone moved Iptat by +1.81 %/V between 1.08 and 1.32 V on
+the schematic with 22 units and by +2.73 %/V on the extraction. The first drawn core, with 4.1 fF
+from cs2 to phr1 and 1.0 fF to phr2, had moved it by -0.89 %/V.
+
+*Cause:* found in part. A wiring cap from cs2 to a switch gate takes a charge each cycle that
+scales with the clock swing, and so with the supply. XSR and XSG are equal so that their own
+channel charges cancel, but the drawn wiring gives cs2 0.66 fF to phr1 and 1.12 fF to phr2, and
+the difference makes Iptat rise with the supply. With XSR and XSG swapped in their row the caps
+were 0.61 and 1.21 fF, so the excess on phr2 follows XSG and not the row order. Where it is drawn
+was not found.
+
+*Fix:* none yet. The next step is to draw XSR and XSG as mirror images about cs2, so that their
+gates see cs2 alike, and to check both caps in the extraction before the supply bench. The row
+fails CI.
+
+The loop drifts after an fref dropout on the drawn core
+-------------------------------------------------------
+
+*Seen:* in the CI run at e0b0523 ``loop_fref_dropout`` at tt gave no figure, because its final
+window after fref returned was refused: its halves read 473.24 and 474.22 kHz, 0.2 % apart,
+against the 0.1 % that ``settled_frequency`` accepts. On the schematic the row read 41 us.
+
+*Cause:* not investigated yet. The core alone recovers from a 200 us absence in 15 to 19 us
+(``ptat_late_fref`` in the same run), so the slow tail is in the loop after the restart.
+
+*Fix:* none yet. The row fails CI.

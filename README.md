@@ -34,36 +34,37 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 ## Results
 
-Every figure is from the schematic (estimated wire loads, no layout yet) and from the CI run of
-2026-12-23 at commit 08102ba, which took every row at every corner. In that run each loop-length
-deck that stopped on the PSP NaN ran once more with a 0.8 ns step cap. Only the three decks that
-run the whole macro at tt 27 C from release stopped, and `signoff` did not judge the loop and
-wake-up decks whose logs held the stop. Their figures below are read from the reruns' records
-with `benches/post.py` and marked "rerun". The retry was then taken out (`doc/failures.rst`), so
-these rows are open in `signoff/pending`. The CI run at commit c3aaecf, with one run for each
-deck, gave the same figures for every deck that did not stop.
+The PTAT generator is drawn, and every row below simulates its extracted netlist (capacitance
+only) with the other blocks as schematics with estimated wire loads. The figures are from the
+CI run of 2026-12-23 at commit e0b0523 on a clean clone (`spec/table.md` of `signoff run
+signoff/hoiru.toml`). That run ended SIGNOFF FAIL on two rows that the drawn core broke, as
+`doc/failures.rst` describes.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| code_typ | 1805 to 1995 | 1932.11 (rerun) | tt 27 C | open: ngspice stops at 70.29 us |
-| code_85c | 1805 to 4095 | 2311.1 (tt), 2322.5 (ss), 2297.4 (ff) | all, 85 C | met |
-| temp_error | +-2.5 C | tt +0.53, +0.01, +0.87 C (rerun); ss +0.38, +0.18, +1.44 C; ff +0.71, -0.16, +0.69 C, at 0, 55 and 85 C | all, 1.2 V | open at tt |
-| wakeup | at most 50 us | 32 us (tt, rerun), 21 us (ss), 26 us (ff) | all | open at tt |
-| settle_mismatch | at most 20 us | 17 us on all 20 samples | ss 0 C 1.08 V | met |
-| startup | at most 20 us | 0 us (half Iptat at 0.76, 0.89 and 0.51 V of supply at tt, ss and ff) | all | met |
-| integrator_stability | at least 45 deg | 90.3 to 90.8 deg (gain 48.5 to 51.6 dB) | all | met |
-| supply_sensitivity | at most 2 %/V | 1.20 (tt), 1.91 (ss), 1.32 (ff) | all, 27 C | met |
+| code_typ | 1805 to 1995 | 1942.5 | tt 27 C | met |
+| code_85c | 1805 to 4095 | 2310.7 to 2332.1 | all, 85 C | met |
+| temp_error | +-2.5 C | -0.38 to +1.02 C (ss worst, +1.02 C at 85 C) | all, 1.2 V | met |
+| wakeup | at most 50 us | 22 to 31 us (31 us at tt) | all | met |
+| settle_mismatch | at most 20 us | 18 to 19 us over 20 samples | ss 0 C 1.08 V | met |
+| startup | at most 20 us | 0 to 1 us | all | met |
+| integrator_stability | at least 45 deg | 90.3 to 90.8 deg | all | met |
+| supply_sensitivity | at most 2 %/V | 1.95 (tt), 2.58 (ss), 1.95 (ff) | all, 27 C | missed at ss, fails CI |
 | supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | missed (stretch) |
-| powerdown_current | at most 100 nA | 10.0 nA | ff 85 C 1.32 V | met |
-| active_power | at most 20 uW | 4.14 uW (rerun) | tt 27 C | open: ngspice stops |
-| late_fref (own row) | at most 20 us | 16 (tt), 15 (ss), 17 (ff) us | all | met |
-| fref_dropout (own row) | at most 50 us | 41 us | tt | met |
+| powerdown_current | at most 100 nA | 9.6 nA | ff 85 C 1.32 V | met |
+| active_power | at most 20 uW | 4.31 uW | tt 27 C | met |
+| core_area | reported | 56738 um2 (bounding box of ptat_core) | | reported |
+| late_fref (own row) | at most 20 us | 15 to 19 us | all | met |
+| fref_dropout (own row) | at most 50 us | no figure: the final window's halves differ by 0.2 % | tt | fails CI |
 | model, logic and flow rows | | not built yet | | open |
 
-The planted fault `dead_startup` gives 44 us at ss, but its ff run stops on the PSP NaN, so
-`signoff` does not count it as caught, and it is listed in `signoff/pending`. The fault
-`swapped_integrator` is caught. Other figures of the run: fPTAT 560.9, 564.2 and 567.0 kHz at
-85 C (ff, tt, ss), Iptat 105.4 to 110.5 nA over the mismatch samples at ss 0 C.
+The planted faults `dead_startup` (in the schematic and the layout) and `swapped_integrator`
+were caught in that run. The core's own configuration, `signoff/ptat_core.toml`, was not reached
+by that run, because `make signoff` then stopped at the first failing configuration. Run alone
+on the same clone it passed lock, DRC, LVS and the planted layout fault, and its row
+core_settle read 16 to 19 us; it was then refused as "met on the schematic" because the
+bench's nonoverlap had no layout. The nonoverlap is now the deck's own stimulus, and `make
+signoff` runs every configuration before it fails.
 
 ## Layout
 
@@ -95,26 +96,25 @@ and the CPU time of all its processes. On this machine (8 cores):
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| 08102ba, with the 0.8 ns reruns of the three tt 27 C decks | 108 min | 648 CPU-minutes |
-| c3aaecf, one run for each deck (SIGNOFF OPEN, exit 0), with a few core-level runs beside it for part of the time | 112 min | 665 CPU-minutes |
+| c3aaecf, schematic core, tight tolerances (SIGNOFF OPEN) | 112 min | 665 CPU-minutes |
+| e0b0523, drawn core, default tolerances (SIGNOFF FAIL hoiru, ptat_core not reached) | 49 min | 298 CPU-minutes |
 
-Nearly all of it is about 3100 us of whole-macro transients (4 loop runs, the trim's 12, 3 wake-up
-runs, the supply staircase of 289 us at 3 corners and the 256 us fref dropout), at about 8 s of CPU
-for each us alone with the 1 ns step cap and more with every core busy. That is more than six times
-the budget of 100 CPU-minutes, and would not finish in 120 minutes on 2 cores. It stays open in
-`signoff/pending`.
+Nearly all of it is about 3100 us of whole-macro transients with the 1 ns step cap. That is
+about three times the budget of 100 CPU-minutes, and on 2 cores it would take about 150 minutes,
+over the 120 minutes that CI allows. It stays open in `signoff/pending`.
 
 ## Use
 
 ```
 make            # the loop at tt 1.2 V 27 C: prints code, fptat_khz and temperature_c
 make test       # what CI runs: device tables, pytest, signoff run on every configuration, the pending list
+make layout     # the drawn PTAT core: build/gds/ptat_core.gds and doc/ptat_core_layout.png
 make crossings  # outside CI: each block's shortest bench at the six crossings, written to doc/crossings.rst
 ```
 
 The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with pip, and `signoff`, the sign-off command. `make` and `make test` install numpy and
-pytest from `requirements.txt` first. `signoff run` judges every
+KLayout with the kit's PCells, Python 3 with pip, and `signoff`, the sign-off command. `make` and
+`make test` install numpy, pytest and gdstk from `requirements.txt` first. `signoff run` judges every
 row of the specification from the project's own benches. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints.
@@ -122,6 +122,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | Folder | Content |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `hoiru_analog` |
+| `layout/` | the layout script of ptat_core, its PCell maker and its PNG renderer |
 | `benches/` | ngspice decks, their post-processing, the trim command and the crossing configuration |
 | `hoiru/` | frequency extraction, bench figures and the one-point trim (Python, numpy) |
 | `scripts/` | the device table sweep (`make tables`), the crossings document (`make crossings`) and the decks' edge steps |
