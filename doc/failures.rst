@@ -366,12 +366,15 @@ from cs2 to phr1 and 1.0 fF to phr2, had moved it by -0.89 %/V.
 scales with the clock swing, and so with the supply. XSR and XSG are equal so that their own
 channel charges cancel, but the drawn wiring gives cs2 0.66 fF to phr1 and 1.12 fF to phr2, and
 the difference makes Iptat rise with the supply. With XSR and XSG swapped in their row the caps
-were 0.61 and 1.21 fF, so the excess on phr2 follows XSG and not the row order. Where it is drawn
-was not found.
+were 0.61 and 1.21 fF, so the excess on phr2 does not come from the row. It comes from the spines:
+they are in alphabetical order, so the phr2 spine was two pitches from the cs2 spine (phr2, vdd,
+cs2) and the phr1 spine three.
 
-*Fix:* none yet. The next step is to draw XSR and XSG as mirror images about cs2, so that their
-gates see cs2 alike, and to check both caps in the extraction before the supply bench. The row
-fails CI.
+*Fix:* not committed, and not through a CI run. With the spine order phr1, phr2, pd, pdb, the four
+current outputs, vdd, cs2, vss, vddc and then the inner nets, the layout had no DRC errors,
+matched in LVS and gave 0.65 fF from cs2 to phr1 and 0.62 fF to phr2, and ``ptat_settle`` at ss
+0 C moved Iptat by +2.09 %/V instead of +2.73 %/V (``signoff sim`` runs on a copy of the tree).
+The supply bench has not been run on it. The row fails CI until it is.
 
 The loop drifts after an fref dropout on the drawn core
 -------------------------------------------------------
