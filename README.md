@@ -59,12 +59,11 @@ signoff/hoiru.toml`). That run ended SIGNOFF FAIL on two rows that the drawn cor
 | model, logic and flow rows | | not built yet | | open |
 
 The planted faults `dead_startup` (in the schematic and the layout) and `swapped_integrator`
-were caught in that run. The core's own configuration, `signoff/ptat_core.toml`, was not reached
-by that run, because `make signoff` then stopped at the first failing configuration. Run alone
-on the same clone it passed lock, DRC, LVS and the planted layout fault, and its row
-core_settle read 16 to 19 us; it was then refused as "met on the schematic" because the
-bench's nonoverlap had no layout. The nonoverlap is now the deck's own stimulus, and `make
-signoff` runs every configuration before it fails.
+were caught in that run. The CI run at 8d1487f, where `make signoff` runs every configuration and
+the core's bench takes its nonoverlap as stimulus, gave the same hoiru figures and verdict, and
+SIGNOFF PASS for `signoff/ptat_core.toml`: lock, DRC, LVS, extraction, the core's row
+core_settle (16 to 19 us at the three corners, on the extraction) and the planted layout fault
+`m2_source_on_d2`, which fails LVS.
 
 ## Layout
 
@@ -98,6 +97,7 @@ and the CPU time of all its processes. On this machine (8 cores):
 |---|---|---|
 | c3aaecf, schematic core, tight tolerances (SIGNOFF OPEN) | 112 min | 665 CPU-minutes |
 | e0b0523, drawn core, default tolerances (SIGNOFF FAIL hoiru, ptat_core not reached) | 49 min | 298 CPU-minutes |
+| 8d1487f, every configuration (SIGNOFF FAIL hoiru, SIGNOFF PASS ptat_core), with a few core-level runs beside it | 51 min | 310 CPU-minutes |
 
 Nearly all of it is about 3100 us of whole-macro transients with the 1 ns step cap. That is
 about three times the budget of 100 CPU-minutes, and on 2 cores it would take about 150 minutes,
