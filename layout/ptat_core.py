@@ -11,7 +11,6 @@ PCELL_DIR = os.path.join(BUILD, "pcells")
 GDS = os.path.join(os.path.dirname(HERE), "build", "gds", "ptat_core.gds")
 
 # LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 METAL1 = (8, 0)
 NWELL = (31, 0)
@@ -53,8 +52,8 @@ def pcell(pcell_name, **params):
     return cell
 
 
-def place(cell, x, y, rotation=0.0):
-    top.add(gdstk.Reference(cell, (x, y), rotation=rotation))
+def place(cell, x, y):
+    top.add(gdstk.Reference(cell, (x, y)))
 
 
 def rect(layer, x0, y0, x1, y1):
@@ -116,7 +115,6 @@ class Tap:
 # Every terminal rises on a Metal2 stub to a Metal3 track of its net in the channel above its row,
 # and every track ends on a Metal4 spine of its net at the left edge. The capacitor units drop
 # their plates on Metal4 to Metal3 tracks that run under them.
-stubs_by_channel = []
 row_bottom = [0.0]
 tracks = {}
 
@@ -128,16 +126,13 @@ def row(devices, gap=1.2, x0=0.0, first=()):
     x = x0
     stubs = []
     tallest = 0.0
-    extents = []
     for device in devices:
         x += 0.7
         stubs += device.draw(x, y)
-        extents.append((x, device))
         tallest = max(tallest, device.w)
         x += device.width + gap
 
-    pmos = [device for device in devices if device.pmos]
-    if pmos:
+    if any(device.pmos for device in devices):
         rect(NWELL, x0, y - 0.7, x, y + tallest + 1.0)
     if any(device.thick for device in devices):
         rect(THICKOX, x0, y - 0.7, x, y + tallest + 1.0)
@@ -156,7 +151,6 @@ def row(devices, gap=1.2, x0=0.0, first=()):
         right = max(stub_x for stub_net, stub_x, _ in stubs if stub_net == net)
         tracks.setdefault(net, []).append((track_y, right))
     row_bottom[0] = channel + len(nets) * TRACK_PITCH + 0.6
-    return x
 
 
 def nmos_pair_array():
@@ -168,7 +162,6 @@ def nmos_pair_array():
         return Mos("dummy", "nmos", 8, 10, "vss", "vss", "vss")
 
     m2 = iter("abcdefgh")
-    layout_rows = []
     for r in range(5):
         devices = [Tap("vss", False)]
         for c in range(5):
@@ -179,8 +172,6 @@ def nmos_pair_array():
             else:
                 devices.append(unit("M2" + next(m2), "d2", "r"))
             devices.append(Tap("vss", False))
-        layout_rows.append(devices)
-    for devices in layout_rows:
         row(devices)
 
 
@@ -271,8 +262,6 @@ PORTS = ["vdd", "vss", "pd", "pdb", "phr1", "phr2", "iptat_int", "iptat_vco", "i
 
 
 def main():
-    x_left = 0.0
-    row_bottom[0] = 0.0
 
     nmos_pair_array()
 
@@ -348,7 +337,7 @@ def main():
     nets = sorted(tracks, key=lambda net: (net not in PORTS, net))
     nets.remove("cs2")
     nets.insert(nets.index("vss"), "cs2")
-    spines(nets, x_left - 0.5)
+    spines(nets, -0.5)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     lib.write_gds(GDS)
