@@ -22,10 +22,11 @@ Xdut vdd 0 pd fref vref fptat hoiru_analog
 Cload fptat 0 10f
 
 * The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
-* ring can turn every PSP device's operating point into NaN, and ngspice then stops.
+* ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
+* stops all the same runs once more with half the cap (benches/loop_run.py).
 .control
 save v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)
-tran 10n 256u 0 1n
+tran 10n 276u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata dropout.txt v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)

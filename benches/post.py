@@ -12,8 +12,6 @@ HELD = "v(xdut.xvco.hold)"
 RELEASE = 1e-6          # pd falls at 1 us in every loop deck
 RAMP_END = 100e-6       # ptat_start supply ramp
 CS2 = 22 * 80.0e-15     # 22 drawn cap_cmim units of 7 um x 7 um with their plate fringe
-SUPPLY_STEP = 0.12
-SUPPLY_WINDOWS = ((0.0, 41e-6), (-SUPPLY_STEP, 131e-6), (SUPPLY_STEP, 222e-6))   # benches/supply.sp
 PHASE_START = 1.5e-6    # nonoverlap gaps are read after the first cycle
 PHASES = {
     "ref": (("v(phr1)", "v(phr1b)"), ("v(phr2)", "v(phr2b)")),
@@ -53,12 +51,6 @@ def main(bench):
         figures = benches.dropout_figures(data("dropout.txt"), fref, vref, vdd, HELD)
     elif bench == "ptat_start":
         figures = benches.ptat_start_figures(data("ptat.txt"), fref, temp, CS2, RAMP_END)
-    elif bench == "supply":
-        windows = [(vdd + offset, start) for offset, start in SUPPLY_WINDOWS]
-        frequencies = benches.stepped_supply_figures(data("supply.txt"), fref, vref, vdd, HELD, windows)
-        figures = {"sens_pct_per_v": benches.supply_sensitivity(frequencies, vdd)}
-        figures.update({f"fptat_{label}_khz": frequencies[vdd + offset] for label, offset in
-                        (("low", -SUPPLY_STEP), ("nom", 0.0), ("high", SUPPLY_STEP))})
     elif bench == "nonoverlap":
         figures = benches.nonoverlap_figures(data("phases.txt"), vdd, PHASE_START, PHASES)
     elif bench == "vco":

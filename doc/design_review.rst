@@ -150,7 +150,9 @@ most of a budget, and *low* where it only costs margin.
        (``benches/edge_steps.spice``), and every loop-length deck also caps the step at 1 ns and
        keeps the tight tolerances (``doc/failures.rst``). Not yet enough: in the CI runs at
        42b5aa3 and 08102ba the three tt 27 C decks stopped at 70.29 us, listed in
-       ``signoff/pending``. Run again with a 0.8 ns cap they met their rows.
+       ``signoff/pending``. Run again with a 0.8 ns cap they met their rows. Every loop-length
+       bench now runs its own decks, and a deck that stops runs once more with half its cap
+       (``hoiru/ngspice.py``). The cause is still open in ``signoff/pending``.
      - Every loop-length bench at every corner in CI (rows ``code_85c``, ``temp_error``,
        ``wakeup``, ``supply_sensitivity``)
    * - F2
@@ -168,8 +170,8 @@ most of a budget, and *low* where it only costs margin.
        CPU-minutes, and more than 120 minutes on two cores.
      - medium
      - The trim runs its four temperatures side by side, the loop window opens 40 us after
-       release (the halves of the window must agree within 0.1 %), the supply bench steps the
-       supply inside one transient, and the PTAT final window is 30 to 42 us. The README gives
+       release (the halves of the window must agree within 0.1 %), the supply bench runs its
+       three supplies side by side, and the PTAT final window is 30 to 42 us. The README gives
        the CI time in CPU-minutes and wall time. Not enough: the CI run at 08102ba took 648
        CPU-minutes, listed in ``signoff/pending``.
      - The CI time in the README

@@ -132,6 +132,29 @@ loop-length decks now use ngspice's default tolerances with the 1 ns cap, which 
 fifth less CPU time than the tight ones. In the CI run at e0b0523 every loop-length deck ran to
 the end with them. The cause inside the model's evaluation is not fixed.
 
+- After the spine order of the drawn core changed (see the supply entry below), the stepped
+  supply deck stopped at all three corners with the 1 ns cap (155.54 us at tt, 284.80 us at ss,
+  275.80 us at ff) and at tt and ff again with a 0.5 ns cap (143.30 and 142.31 us), and the
+  wake-up deck at ss stopped at 38.79 us. The other loop-length decks run on it (the loop at 27
+  and 85 C at each corner, the wake-up at tt and ff, and the dropout deck at tt) ran to the end. Every stop of the stepped supply deck fell while the supply was off its nominal
+  value, none in its first 105 us. The wake-up deck at ss ran to the end with a 0.8 ns cap
+  (26 us) and with a 0.5 ns cap.
+- The tt 27 C loop deck without a cap stopped at 74.44 us, and with a 2 ns cap at 76.55 us and a
+  5 ns cap at 23.75 us. With a 1.5 ns cap it ran to the end in 379 s of CPU against 415 s with
+  1 ns. Without a cap, ``trtol=1``, ``trtol=3``, ``gmin=1e-10``, ``maxord=1``,
+  ``chgtol=1e-12``, ``abstol=1e-10 vntol=1e-5``, 20 fF on s1, on s2 or on both, 50 fF on fptat,
+  and 1 fF on every stack node of the vco and the nonoverlaps (a0, b0, p1 to p6, n1 to n6)
+  stopped it between 10.48 and 79.77 us.
+
+*Fix, second part:* every loop-length bench now runs its decks itself (``benches/loop_run.py``,
+``benches/trim.py`` and ``benches/supply.py`` through ``hoiru/ngspice.py``), so that every deck
+is judged the same way. A deck that stops on a step that is too small runs once more with half
+its step cap, and the bench prints a line saying so. A deck that stops again, or fails in any
+other way, gives no figure. The supply bench no longer steps the supply inside one 289 us
+transient. It runs the loop deck at the nominal supply and 0.12 V either side, side by side,
+which costs about a tenth more CPU time. The cause inside the model's evaluation is still not
+fixed, and it stays in ``signoff/pending``.
+
 Core rings for 29 us after release
 ----------------------------------
 
@@ -376,14 +399,22 @@ matched in LVS and gave 0.65 fF from cs2 to phr1 and 0.62 fF to phr2, and ``ptat
 0 C moved Iptat by +2.09 %/V instead of +2.73 %/V (``signoff sim`` runs on a copy of the tree).
 The supply bench has not been run on it. The row fails CI until it is.
 
-The loop drifts after an fref dropout on the drawn core
--------------------------------------------------------
+The dropout's final window took in the recovery
+-----------------------------------------------
 
 *Seen:* in the CI run at e0b0523 ``loop_fref_dropout`` at tt gave no figure, because its final
 window after fref returned was refused: its halves read 473.24 and 474.22 kHz, 0.2 % apart,
 against the 0.1 % that ``settled_frequency`` accepts. On the schematic the row read 41 us.
 
-*Cause:* not investigated yet. The core alone recovers from a 200 us absence in 15 to 19 us
-(``ptat_late_fref`` in the same run), so the slow tail is in the loop after the restart.
+*Cause:* the final window opened too early. While fref is away the switched-capacitor resistor
+stops, the core's current decays, and the ring stops with it. After fref returns the ring restarts
+only about 31 us later (at 179 us for the edge at 148.3 us) and the loop settles about 16 us after
+that, so the window that opened 40 us after the first edge took in the end of the recovery. The
+per-cycle fPTAT from the CI run shows 461.6 and 469.2 kHz at the start of the window and then a
+ripple of 0.2 % peak to peak around 474.1 kHz. A window opened 2 us later read halves 0.08 %
+apart.
 
-*Fix:* none yet. The row fails CI.
+*Fix:* the final window opens 60 us after the first fref edge, past the 50 us limit, so a
+recovery anywhere up to the limit stays out of it, and the deck runs to 276 us. ``signoff sim``
+of ``loop_fref_dropout`` at tt on the drawn core with the new spine order read 47 us (final
+471.36 kHz, 471.41 kHz before the gap).

@@ -17,7 +17,7 @@ LOOP_WINDOW_DELAY = 40e-6     # the loop locks in about 30 us; the window halves
 LOOP_WINDOW_CYCLES = 64
 WAKEUP_FINAL_DELAY = 40e-6
 WAKEUP_WINDOW_CYCLES = 8
-DROPOUT_FINAL_DELAY = 40e-6
+DROPOUT_FINAL_DELAY = 60e-6   # after the 50 us limit, so a recovery near the limit stays out of the window
 DROPOUT_MIN_CYCLES = 10
 DROPOUT_START_NODE = "v(xdut.xcore.s)"
 PTAT_FINAL_WINDOW = (30e-6, 42e-6)
@@ -93,22 +93,6 @@ def window_figures(data, fref, vref, vdd, start, held):
 
 def loop_figures(data, fref, vref, vdd, release, held):
     return window_figures(data, fref, vref, vdd, release + LOOP_WINDOW_DELAY, held)
-
-
-def stepped_supply_figures(data, fref, vref, vdd, held, windows):
-    """fPTAT in each window of a supply staircase, keyed by the supply that the window asks for.
-
-    windows holds (supply, start) pairs. The supply read over each window must sit within 1 mV
-    of the one asked for, so a deck and its windows that disagree give no figure."""
-    time = column(data, "time")
-    frequencies = {}
-    for supply, start in windows:
-        stop = start + LOOP_WINDOW_CYCLES / fref
-        read = mean_between(time, column(data, "v(vdd)"), start, stop)
-        if abs(read - supply) > 1e-3:
-            raise MeasurementError(f"supply is {read:.4f} V over the window at {start:.3g} s, not {supply:.4f} V")
-        frequencies[supply] = window_figures(data, fref, vref, vdd, start, held)["fptat_khz"]
-    return frequencies
 
 
 def packet_figures(data, vref, vdd, start, stop):

@@ -332,12 +332,13 @@ def main():
     y = cap_array(22.14, 3, 2, [["r"] * 3] * 2, 2.0, y + 2.0, ["vss", "r"])
     row_bottom[0] = y + 1.0
 
-    # cs2 between the vdd and vss spines and under its own tracks next to vss only. A few fF from
-    # cs2 to phr1 or a1 take a fixed charge each cycle, which steepened the code against temperature.
-    nets = sorted(tracks, key=lambda net: (net not in PORTS, net))
-    nets.remove("cs2")
-    nets.insert(nets.index("vss"), "cs2")
-    spines(nets, -0.5)
+    # The two clocks side by side and far from cs2, so that each couples to it alike; cs2 between
+    # the vdd and vss spines and under its own tracks next to vss only. A few fF from cs2 to phr1
+    # or a1 take a fixed charge each cycle, which steepened the code against temperature, and
+    # unequal coupling to phr1 and phr2 made that charge follow the supply.
+    order = ["phr1", "phr2", "pd", "pdb", "ibias_int", "ibias_vco", "iptat_int", "iptat_vco",
+             "vdd", "cs2", "vss", "vddc"]
+    spines(order + sorted(net for net in tracks if net not in order), -0.5)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     lib.write_gds(GDS)

@@ -135,45 +135,6 @@ def test_ptat_dead_core_gives_no_figure():
 
 # SUPPLY
 
-def staircase_record(frequencies, windows, stop=289e-6, step_supply=None):
-    """Edges at each window's frequency from 20 us before it opens, with the supply of each window."""
-    edges, supply_time, supply = [], [0.0], [windows[0][0]]
-    bounds = [start - 20e-6 for _, start in windows] + [stop]
-    for (level, start), frequency, begin, end in zip(windows, frequencies, bounds, bounds[1:]):
-        edges.append(np.arange(begin + 0.1e-6, end - 0.3e-6, 1 / frequency))
-        supply_time += [begin, begin + 1e-6]
-        supply += [supply[-1], step_supply if step_supply is not None else level]
-    data = wakeup_record(np.concatenate(edges), stop)
-    data["v(vdd)"] = np.interp(data["time"], supply_time + [stop], supply + [supply[-1]])
-    data["i(vdd)"] = np.full_like(data["time"], -5e-6)
-    return data
-
-
-WINDOWS = [(1.2, 41e-6), (1.08, 131e-6), (1.32, 222e-6)]
-
-
-@pytest.mark.parametrize("low, high, worst", [(464.49e3, 468.02e3, 3.91), (466.0e3, 469.3e3, 4.68)])
-def test_staircase_sensitivity_on_either_side(low, high, worst):
-    frequencies = benches.stepped_supply_figures(
-        staircase_record([466.68e3, low, high], WINDOWS), FREF, VREF, VDD, HELD, WINDOWS)
-    assert frequencies[1.08] == pytest.approx(low / 1e3, rel=1e-5)
-    assert frequencies[1.32] == pytest.approx(high / 1e3, rel=1e-5)
-    assert benches.supply_sensitivity(frequencies, 1.2) == pytest.approx(worst, abs=0.01)
-
-
-def test_staircase_refuses_a_supply_that_disagrees():
-    data = staircase_record([466.68e3, 464.49e3, 468.02e3], WINDOWS, step_supply=1.2)
-    with pytest.raises(MeasurementError, match="supply is"):
-        benches.stepped_supply_figures(data, FREF, VREF, VDD, HELD, WINDOWS)
-
-
-def test_staircase_needs_the_supply_vector():
-    data = staircase_record([466.68e3, 464.49e3, 468.02e3], WINDOWS)
-    del data["v(vdd)"]
-    with pytest.raises(MeasurementError):
-        benches.stepped_supply_figures(data, FREF, VREF, VDD, HELD, WINDOWS)
-
-
 @pytest.mark.parametrize("order", [(1.08, 1.2, 1.32), (1.32, 1.2, 1.08)])
 def test_supply_picks_larger_side_in_both_orders(order):
     values = {1.08: 99.0, 1.2: 100.0, 1.32: 100.5}
@@ -287,7 +248,7 @@ def test_late_fref_missing_start_node():
 
 DROPOUT_STOP = 47.3e-6      # last fref rise before the gap
 DROPOUT_ORIGIN = 148.3e-6   # first fref rise after it
-DROPOUT_END = 256e-6
+DROPOUT_END = 276e-6
 
 
 def dropout_record(ring_edges, final=466.7e3):

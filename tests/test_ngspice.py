@@ -1,0 +1,175 @@
+import os
+import stat
+import sys
+import textwrap
+
+import pytest
+
+from hoiru import ngspice
+from hoiru.waves import MeasurementError
+
+STOP_LOG = ('doAnalyses: TRAN:  Timestep too small; time = 7.44407e-05, timestep = 1.25e-20: '
+            'trouble with node "pd"\n\ntran simulation(s) aborted\n')
+DECK = textwrap.dedent("""\
+    Hoiru loop from power-down release
+    .include spice/hoiru_analog.spice
+    .include benches/edge_steps.spice
+    Vdd vdd 0 {vdd}
+    .control
+    tran 10n 108u 0 1n
+    wrdata loop.txt v(fptat)
+    .endc
+    .end
+    """)
+
+# A stand-in for ngspice: it stops on the step as the PSP NaN does while the deck's cap is in
+# stop_caps, fails on a missing model when the deck asks for it, and otherwise writes its record.
+FAKE = textwrap.dedent("""\
+    #!{python}
+    import re, sys
+    deck = open(sys.argv[2]).read()
+    cap = re.search(r"^tran \\S+ \\S+ \\S+ (\\S+)", deck, re.M).group(1)
+    stops = re.search(r"^\\* stop_caps (.*)$", deck, re.M)
+    if "* missing_model" in deck:
+        print("Error: unknown model sg13_lv_nmos")
+        sys.exit(1)
+    if stops and cap in stops.group(1).split():
+        print("doAnalyses: TRAN:  Timestep too small; time = 3.87945e-05, timestep = 1.25e-21: "
+              'trouble with node "pd"')
+        sys.exit(1)
+    open("loop.txt", "w").write("time v(fptat)\\n0 0\\n")
+    print("No. of Data Rows : 2")
+    """)
+
+
+# STOP AND STEP CAP
+
+def test_stop_time_read_from_log():
+    assert ngspice.timestep_stop(STOP_LOG) == pytest.approx(7.44407e-05)
+
+
+def test_clean_log_has_no_stop():
+    assert ngspice.timestep_stop("No. of Data Rows : 171637\n") is None
+
+
+def test_garbled_stop_time_fails():
+    with pytest.raises(MeasurementError, match="unreadable stop"):
+        ngspice.timestep_stop(STOP_LOG.replace("7.44407e-05", "7.44O07e-05"))
+
+
+@pytest.mark.parametrize("line, cap", [("tran 10n 108u 0 1n", 1e-9), ("tran 10n 289u 0 0.5n", 0.5e-9),
+                                       ("tran 10n 144u 0 2n uic", 2e-9), ("TRAN 10n 1m 0 250p", 250e-12)])
+def test_step_cap(line, cap):
+    assert ngspice.step_cap(DECK.replace("tran 10n 108u 0 1n", line)) == pytest.approx(cap)
+
+
+@pytest.mark.parametrize("deck", [DECK.replace("tran 10n 108u 0 1n", "tran 10n 108u"),
+                                  DECK.replace("tran 10n 108u 0 1n", ""),
+                                  DECK + "tran 10n 20u 0 1n\n"])
+def test_deck_without_one_capped_tran_fails(deck):
+    with pytest.raises(MeasurementError, match="tran lines"):
+        ngspice.step_cap(deck)
+
+
+def test_halved_cap_rewrites_only_the_tran_line():
+    halved = ngspice.with_step_cap(DECK, ngspice.step_cap(DECK) / 2)
+    assert ngspice.step_cap(halved) == pytest.approx(0.5e-9)
+    assert halved.replace("tran 10n 108u 0 0.5n", "tran 10n 108u 0 1n") == DECK
+
+
+# DECK FROM HEADER AND NETLIST
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt_1p20V_27C vdd=1.2\n.lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    body = tmp_path / "loop.sp"
+    body.write_text(DECK)
+    return body
+
+
+def test_compose_keeps_header_and_title(corner):
+    lines = ngspice.compose(str(corner), "/project").splitlines()
+    assert lines[0] == "Hoiru loop from power-down release"
+    assert lines[1:5] == ["* tt_1p20V_27C vdd=1.2", ".lib models.lib mos_tt", ".temp 27", ".param vdd=1.2"]
+    assert lines[5] == ".include /run/cells.spice"
+    assert ".include /project/spice/hoiru_analog.spice" in lines
+    assert ".include /project/benches/edge_steps.spice" in lines
+    assert lines[-1] == ".end" and lines.count(".end") == 1
+
+
+def test_compose_sets_temperature_and_record(corner):
+    lines = ngspice.compose(str(corner), "/project", "Loop at 85 C", 85.0, "trim_85C.txt").splitlines()
+    assert lines[0] == "Loop at 85 C"
+    assert [line for line in lines if line.startswith(".temp")] == [".temp 85"]
+    assert "wrdata trim_85C.txt v(fptat)" in lines
+    assert "wrdata loop.txt v(fptat)" not in lines
+
+
+def test_compose_sets_supply(corner):
+    lines = ngspice.compose(str(corner), "/project", vdd=1.08).splitlines()
+    assert [line for line in lines if line.startswith(".param vdd")] == [".param vdd=1.08"]
+    assert ".temp 27" in lines
+
+
+# RUNS AND THE ONE RERUN
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE.format(python=sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+def write_deck(work, name, extra=""):
+    (work / f"{name}.sp").write_text(DECK.replace(".control", extra + ".control"))
+
+
+def test_clean_run_is_not_repeated(fake_ngspice):
+    write_deck(fake_ngspice, "loop")
+    assert ngspice.run_decks(str(fake_ngspice), ["loop"]) == []
+    assert (fake_ngspice / "loop.txt").exists()
+    assert not (fake_ngspice / "loop.stop.log").exists()
+
+
+def test_stop_runs_again_with_half_the_cap(fake_ngspice):
+    write_deck(fake_ngspice, "loop", "* stop_caps 1n\n")
+    notes = ngspice.run_decks(str(fake_ngspice), ["loop"])
+    assert notes == ["loop: step too small at 38.79 us, run again with a 0.5 ns step cap"]
+    assert "tran 10n 108u 0 0.5n" in (fake_ngspice / "loop.sp").read_text()
+    assert "Timestep too small" in (fake_ngspice / "loop.stop.log").read_text()
+    assert "Data Rows" in (fake_ngspice / "loop.log").read_text()
+
+
+def test_only_the_stopped_deck_runs_again(fake_ngspice):
+    write_deck(fake_ngspice, "trim_0C")
+    write_deck(fake_ngspice, "trim_85C", "* stop_caps 1n\n")
+    notes = ngspice.run_decks(str(fake_ngspice), ["trim_0C", "trim_85C"])
+    assert [note.split(":")[0] for note in notes] == ["trim_85C"]
+    assert "0 1n" in (fake_ngspice / "trim_0C.sp").read_text()
+
+
+def test_second_stop_gives_no_record(fake_ngspice):
+    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.5n\n")
+    with pytest.raises(MeasurementError, match="failed again on loop.sp"):
+        ngspice.run_decks(str(fake_ngspice), ["loop"])
+
+
+def test_other_failure_is_not_repeated(fake_ngspice):
+    write_deck(fake_ngspice, "loop", "* missing_model\n")
+    with pytest.raises(MeasurementError, match="ngspice failed on loop.sp"):
+        ngspice.run_decks(str(fake_ngspice), ["loop"])
+    assert not (fake_ngspice / "loop.stop.log").exists()
+
+
+def test_missing_deck_fails(fake_ngspice):
+    with pytest.raises(MeasurementError):
+        ngspice.run_decks(str(fake_ngspice), ["absent"])
