@@ -392,12 +392,26 @@ the difference makes Iptat rise with the supply. With XSR and XSG swapped in the
 were 0.61 and 1.21 fF, so the excess on phr2 does not come from the row. It comes from the spines:
 they are in alphabetical order, so the phr2 spine was two pitches from the cs2 spine (phr2, vdd,
 cs2) and the phr1 spine three.
+A second term is the settling of Cs2 to R through XSR at the end of phr1, which slows as the
+supply falls, and more so with the drawn Cs2 and its wiring.
 
-*Fix:* not committed, and not through a CI run. With the spine order phr1, phr2, pd, pdb, the four
-current outputs, vdd, cs2, vss, vddc and then the inner nets, the layout had no DRC errors,
-matched in LVS and gave 0.65 fF from cs2 to phr1 and 0.62 fF to phr2, and ``ptat_settle`` at ss
-0 C moved Iptat by +2.09 %/V instead of +2.73 %/V (``signoff sim`` runs on a copy of the tree).
-The supply bench has not been run on it. The row fails CI until it is.
+*Fix:* three attempts on the drawn core, each read with the supply bench at the three corners
+(``signoff sim``, 27 C, 1.08, 1.2 and 1.32 V).
+
+1. cs2 routed beside static nets only (the CI run at e0b0523, with the supply stepped inside one
+   transient): 1.95, 2.58 and 1.95 %/V at tt, ss and ff.
+2. The spines reordered to phr1, phr2, pd, pdb, the four current outputs, vdd, cs2, vss, vddc
+   and then the inner nets. cs2 then has 0.65 fF to phr1 and 0.62 fF to phr2. 1.44, 2.33 and
+   1.70 %/V. At ss the low side carried it (469.06, 470.37 and 471.02 kHz), and the core alone
+   at ss 27 C (``ptat_settle``) moved Iptat by -0.29 % from 1.2 to 1.08 V against -0.19 % on
+   the schematic, nearly all of it in the charge per cycle (Iptat over V(R)), while y's residue
+   at the end of ph1 added 0.05 %.
+3. XSR and XSG widened from 4 to 8 um, so Cs2, now 9 % larger with its fringe and wiring, settles
+   to R sooner at the end of phr1 at a low supply. The core alone then moved -0.26 % at 1.08 V.
+   1.30, 1.97 and 1.96 %/V, so the row is met at every corner, with little margin at ss and ff.
+   fPTAT at tt 27 C rose from 471.4 to 474.5 kHz with the larger channel charge.
+
+All three are kept. The layout has no DRC errors and matches in LVS with each.
 
 The dropout's final window took in the recovery
 -----------------------------------------------

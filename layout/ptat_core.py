@@ -280,8 +280,8 @@ def main():
 
     row([Tap("vss", False),
          Mos("MF", "nmosHV", 8, 1, "vddc", "a1", "g"),
-         Mos("XSR", "nmosHV", 4, 0.45, "cs2", "phr1", "r"),
-         Mos("XSG", "nmosHV", 4, 0.45, "cs2", "phr2", "vss"),
+         Mos("XSR", "nmosHV", 8, 0.45, "cs2", "phr1", "r"),
+         Mos("XSG", "nmosHV", 8, 0.45, "cs2", "phr2", "vss"),
          Mos("XMR", "nmosHV", 3, 1, "s", "r", "vss"),
          Tap("vss", False),
          Mos("XKG", "nmosHV", 0.5, 0.45, "g", "pd", "vss"),

@@ -67,9 +67,10 @@ XPC3 vbc2 vpg p3a vdd sg13_lv_pmos w=16u l=1u
 * fringe to the bottom plates, so the drawn 22 give the code of 24. XSR and XSG are equal,
 * because each leaves half its channel charge on Cs2 with opposite effect on the charge drawn from
 * R, so their supply terms cancel. At 1 um XSR's resistance let Cs2 lag R by a supply-dependent
-* amount at the end of phr1 (0.7 %/V in the charge per cycle); at 4 um it is 0.3 %/V.
-XSR cs2 phr1 r vss sg13_hv_nmos w=4u l=0.45u
-XSG cs2 phr2 vss vss sg13_hv_nmos w=4u l=0.45u
+* amount at the end of phr1 (0.7 %/V in the charge per cycle), at 4 um 0.3 %/V. On the drawn core
+* 8 um took the loop's supply sensitivity at ss from 2.33 to 1.97 %/V.
+XSR cs2 phr1 r vss sg13_hv_nmos w=8u l=0.45u
+XSG cs2 phr2 vss vss sg13_hv_nmos w=8u l=0.45u
 XCs2_1 cs2 vss cap_cmim w=7u l=7u
 XCs2_2 cs2 vss cap_cmim w=7u l=7u
 XCs2_3 cs2 vss cap_cmim w=7u l=7u
