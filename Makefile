@@ -50,7 +50,7 @@ test: tables pytest signoff
 CROSSING_BENCHES := ptat_settle integrator_ac ftoi pd nonoverlap vco
 CROSSING_RUN := build/crossings
 
-crossings: deps
+crossings: layout
 	@mkdir -p build
 	@{ echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	   echo "commit = $$(git rev-parse HEAD)"; \

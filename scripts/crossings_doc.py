@@ -20,8 +20,8 @@ NOT_RUN = [
     "Mismatch. Every crossing run is one nominal sample with the fixed seed.",
     "The loop-length benches (loop, wakeup, supply, trim, loop_fref_dropout), the supply ramp "
     "(ptat_start) and the late fref (ptat_late_fref). They are judged at the locked corners in CI.",
-    "An extracted netlist. No block is drawn yet, so every figure is from the schematic with "
-    "estimated wire loads.",
+    "Extracted netlists of the blocks other than ptat_core. Only the PTAT core is drawn, so the "
+    "other blocks are simulated as schematics with estimated wire loads.",
 ]
 
 
