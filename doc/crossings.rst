@@ -49,8 +49,8 @@ without a limit is printed only.
 Run
 ---
 
-This file was written by ``make crossings`` from the run of 2026-12-23 18:52 UTC at commit
-97dfdb46f665 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
+This file was written by ``make crossings`` from the run of 2026-12-24 03:03 UTC at commit
+b04595cca0e7 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
 bench below at every crossing, and
 ``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited
 with status 1. Every figure is from the schematic.
@@ -69,46 +69,46 @@ PTAT core with its nonoverlap (``ptat_settle``)
      - vds_m2_vt (VT)
      - Verdict
    * - ss_1p08V_85C
-     - 16
-     - 142.7
-     - 1.13
-     - 12.13
-     - 9.6
+     - 19
+     - 142.4
+     - 1.129
+     - 12.12
+     - 9.59
      - met
    * - ff_1p32V_0C
      - 17
-     - 88.52
+     - 90.13
      - 1.111
-     - 10.99
-     - 8.37
+     - 11.03
+     - 8.416
      - met
    * - ff_1p08V_85C
-     - 17
-     - 115.7
-     - 1.112
-     - 11.38
-     - 9
+     - 19
+     - 117.5
+     - 1.113
+     - 11.43
+     - 9.044
      - met
    * - ss_1p32V_0C
-     - 16
-     - 108.8
-     - 1.124
+     - 18
+     - 108.6
+     - 1.123
      - 11.46
-     - 8.744
+     - 8.736
      - met
    * - ff_wcs_1p08V_85C
-     - 16
-     - 142.6
-     - 1.128
-     - 12.06
-     - 9.664
+     - 18
+     - 142.3
+     - 1.127
+     - 12.05
+     - 9.654
      - met
    * - ss_bcs_1p32V_0C
-     - 17
-     - 88.44
+     - 20
+     - 89.88
      - 1.111
-     - 10.84
-     - 8.14
+     - 10.88
+     - 8.184
      - met
 
 Integrator amplifier in the integrator's network (``integrator_ac``)
@@ -198,22 +198,22 @@ Power-down current of the analog blocks (``pd``)
      - ipd_na (nA), at most 100
      - Verdict
    * - ss_1p08V_85C
-     - 2.66
+     - 2.657
      - met
    * - ff_1p32V_0C
-     - 0.8994
+     - 0.7509
      - met
    * - ff_1p08V_85C
-     - 8.393
+     - 8.221
      - met
    * - ss_1p32V_0C
-     - 0.2694
+     - 0.2665
      - met
    * - ff_wcs_1p08V_85C
-     - 8.393
+     - 8.221
      - met
    * - ss_bcs_1p32V_0C
-     - 0.269
+     - 0.2664
      - met
 
 Nonoverlap (``nonoverlap``)
@@ -229,41 +229,41 @@ Nonoverlap (``nonoverlap``)
      - ptat_gap_21_ns (ns), at least 0
      - Verdict
    * - ss_1p08V_85C
-     - 3.789
-     - 3.793
-     - 3.722
-     - 3.732
-     - met
+     - none
+     - none
+     - none
+     - none
+     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
    * - ff_1p32V_0C
-     - 1.431
-     - 1.433
-     - 1.389
-     - 1.406
-     - met
+     - none
+     - none
+     - none
+     - none
+     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
    * - ff_1p08V_85C
-     - 2.699
-     - 2.701
-     - 2.636
-     - 2.658
-     - met
+     - none
+     - none
+     - none
+     - none
+     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
    * - ss_1p32V_0C
-     - 1.875
-     - 1.875
-     - 1.829
-     - 1.84
-     - met
+     - none
+     - none
+     - none
+     - none
+     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
    * - ff_wcs_1p08V_85C
-     - 2.699
-     - 2.701
-     - 2.635
-     - 2.659
-     - met
+     - none
+     - none
+     - none
+     - none
+     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
    * - ss_bcs_1p32V_0C
-     - 1.875
-     - 1.876
-     - 1.829
-     - 1.84
-     - met
+     - none
+     - none
+     - none
+     - none
+     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
 
 vco (``vco``)
 -------------
@@ -324,16 +324,22 @@ vco (``vco``)
 Misses
 ------
 
-- ``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 28.4032, lock_vctl_offset_mv = 45.7653.
-- ``vco`` at ff_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 29.1822, lock_vctl_offset_mv = -16.9707.
-- ``vco`` at ff_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.1651, lock_vctl_offset_mv = 36.0535.
-- ``vco`` at ss_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 37.968, lock_vctl_offset_mv = 0.353253.
-- ``vco`` at ff_wcs_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.8669, lock_vctl_offset_mv = 36.0975.
-- ``vco`` at ss_bcs_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.0302e-05, timestep = 1.25e-20: trouble with node "pd".
+- ``nonoverlap`` at ss_1p08V_85C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 3.91679, ref_gap_21_ns = 3.87479, ptat_gap_12_ns = 3.72211, ptat_gap_21_ns = 3.73155.
+- ``nonoverlap`` at ff_1p32V_0C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 1.48349, ref_gap_21_ns = 1.46524, ptat_gap_12_ns = 1.3898, ptat_gap_21_ns = 1.40557.
+- ``nonoverlap`` at ff_1p08V_85C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 2.77931, ref_gap_21_ns = 2.75244, ptat_gap_12_ns = 2.63525, ptat_gap_21_ns = 2.65784.
+- ``nonoverlap`` at ss_1p32V_0C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 1.95066, ref_gap_21_ns = 1.92562, ptat_gap_12_ns = 1.82911, ptat_gap_21_ns = 1.84005.
+- ``nonoverlap`` at ff_wcs_1p08V_85C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: ngspice: Error: Transient op failed, timestep too small.
+- ``nonoverlap`` at ss_bcs_1p32V_0C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 1.95424, ref_gap_21_ns = 1.92848, ptat_gap_12_ns = 1.82957, ptat_gap_21_ns = 1.84008.
+- ``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 28.4969, lock_vctl_offset_mv = 45.6626.
+- ``vco`` at ff_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 28.9451, lock_vctl_offset_mv = -17.5734.
+- ``vco`` at ff_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.0275, lock_vctl_offset_mv = 36.6214.
+- ``vco`` at ss_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.08015e-05, timestep = 1.25e-20: trouble with node "pd".
+- ``vco`` at ff_wcs_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.7191, lock_vctl_offset_mv = 36.3605.
+- ``vco`` at ss_bcs_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 37.5198, lock_vctl_offset_mv = 1.64705.
 
 Not run
 -------
 
 - Mismatch. Every crossing run is one nominal sample with the fixed seed.
 - The loop-length benches (loop, wakeup, supply, trim, loop_fref_dropout), the supply ramp (ptat_start) and the late fref (ptat_late_fref). They are judged at the locked corners in CI.
-- An extracted netlist. No block is drawn yet, so every figure is from the schematic with estimated wire loads.
+- Extracted netlists of the blocks other than ptat_core. Only the PTAT core is drawn, so the other blocks are simulated as schematics with estimated wire loads.

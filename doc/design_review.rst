@@ -151,8 +151,8 @@ most of a budget, and *low* where it only costs margin.
        keeps the tight tolerances (``doc/failures.rst``). Not yet enough: in the CI runs at
        42b5aa3 and 08102ba the three tt 27 C decks stopped at 70.29 us, listed in
        ``signoff/pending``. Run again with a 0.8 ns cap they met their rows. Every loop-length
-       bench now runs its own decks, and a deck that stops runs once more with half its cap
-       (``hoiru/ngspice.py``). The cause is still open in ``signoff/pending``.
+       bench now runs its own decks, and a deck that stops runs again with half its cap and then
+       one and a half times (``hoiru/ngspice.py``). The cause is still open in ``signoff/pending``.
      - Every loop-length bench at every corner in CI (rows ``code_85c``, ``temp_error``,
        ``wakeup``, ``supply_sensitivity``)
    * - F2

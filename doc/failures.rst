@@ -148,9 +148,12 @@ the end with them. The cause inside the model's evaluation is not fixed.
 
 *Fix, second part:* every loop-length bench now runs its decks itself (``benches/loop_run.py``,
 ``benches/trim.py`` and ``benches/supply.py`` through ``hoiru/ngspice.py``), so that every deck
-is judged the same way. A deck that stops on a step that is too small runs once more with half
-its step cap, and the bench prints a line saying so. A deck that stops again, or fails in any
-other way, gives no figure. The supply bench no longer steps the supply inside one 289 us
+is judged the same way. A deck that stops on a step that is too small runs again with half its
+step cap, and if it stops again, with one and a half times the cap. The bench prints a line for
+each rerun. A deck that stops at all three caps, or fails in any other way, gives no figure.
+Half the cap alone was not enough: in the CI run at 80f1401 the dropout deck stopped at
+266.80 us with the 1 ns cap and at 151.30 us with 0.5 ns, both on an fref edge, so the row had
+no figure. The same deck ran to the end with a 1.5 ns cap (48 us, 928 s of CPU). The supply bench no longer steps the supply inside one 289 us
 transient. It runs the loop deck at the nominal supply and 0.12 V either side, side by side,
 which costs about a tenth more CPU time. The cause inside the model's evaluation is still not
 fixed, and it stays in ``signoff/pending``.

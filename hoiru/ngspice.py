@@ -4,9 +4,11 @@ import subprocess
 
 from hoiru.waves import MeasurementError
 
-# A long step that lands on a fast edge can turn every PSP device's operating point into NaN, and
-# each retry ngspice makes starts from it, so the run stops on a step that is too small. The same
-# deck with half the step cap takes other time points past that edge (doc/failures.rst).
+# A step that lands on a fast edge can turn every PSP device's operating point into NaN, and each
+# retry ngspice makes starts from it, so the run stops on a step that is too small. The same deck
+# with another step cap takes other time points past that edge (doc/failures.rst). Half the cap
+# comes first, and then one and a half times, because a deck can stop at both 1 and 0.5 ns.
+RERUN_CAPS = (0.5, 1.5)
 TIMESTEP_STOP = re.compile(r"Timestep too small; time = (\S+),")
 TRAN = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -84,26 +86,37 @@ def _finish(work, runs):
 
 def run_decks(work, names):
     """Run work/NAME.sp for every name side by side, one ngspice thread each. A run that stopped
-    on a step that is too small runs once more with half its step cap, its first log kept as
-    NAME.stop.log. Returns a line for each rerun; raises MeasurementError when a run has no record."""
-    results = _finish(work, {name: _start(work, name) for name in names})
-    reruns, notes = {}, []
-    for name, (code, log) in results.items():
-        stop = timestep_stop(log)
-        if code == 0 and stop is None:
-            continue
-        if stop is None:
-            raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
+    on a step that is too small runs again with its step cap scaled by each of RERUN_CAPS in turn,
+    until one runs to the end. Each stopped log is kept as NAME.stop1.log, NAME.stop2.log.
+    Returns a line for each rerun; raises MeasurementError when a run has no record."""
+    caps = {}
+    for name in names:
         path = os.path.join(work, name + ".sp")
-        deck = open(path).read()
-        cap = step_cap(deck) / 2
-        os.replace(os.path.join(work, name + ".log"), os.path.join(work, name + ".stop.log"))
-        with open(path, "w") as out:
-            out.write(with_step_cap(deck, cap))
-        notes.append(f"{name}: step too small at {stop * 1e6:.2f} us, run again with a "
-                     f"{cap * 1e9:g} ns step cap")
-        reruns[name] = _start(work, name)
-    for name, (code, log) in _finish(work, reruns).items():
-        if code != 0 or timestep_stop(log) is not None:
-            raise MeasurementError(f"ngspice failed again on {name}.sp with the finer step, see {name}.log")
+        if not os.path.isfile(path):
+            raise MeasurementError(f"{path}: no such deck")
+        caps[name] = step_cap(open(path).read())
+    runs = {name: _start(work, name) for name in names}
+    notes = []
+    for attempt in range(len(RERUN_CAPS) + 1):
+        reruns = {}
+        for name, (code, log) in _finish(work, runs).items():
+            stop = timestep_stop(log)
+            if code == 0 and stop is None:
+                continue
+            if stop is None:
+                raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
+            if attempt == len(RERUN_CAPS):
+                raise MeasurementError(f"ngspice stopped on {name}.sp at every step cap, see the "
+                                       f"{name}.stop*.log files and {name}.log")
+            path = os.path.join(work, name + ".sp")
+            cap = caps[name] * RERUN_CAPS[attempt]
+            os.replace(os.path.join(work, name + ".log"),
+                       os.path.join(work, f"{name}.stop{attempt + 1}.log"))
+            deck = with_step_cap(open(path).read(), cap)
+            with open(path, "w") as out:
+                out.write(deck)
+            notes.append(f"{name}: step too small at {stop * 1e6:.2f} us, run again with a "
+                         f"{cap * 1e9:g} ns step cap")
+            reruns[name] = _start(work, name)
+        runs = reruns
     return notes

@@ -145,8 +145,16 @@ def test_stop_runs_again_with_half_the_cap(fake_ngspice):
     notes = ngspice.run_decks(str(fake_ngspice), ["loop"])
     assert notes == ["loop: step too small at 38.79 us, run again with a 0.5 ns step cap"]
     assert "tran 10n 108u 0 0.5n" in (fake_ngspice / "loop.sp").read_text()
-    assert "Timestep too small" in (fake_ngspice / "loop.stop.log").read_text()
+    assert "Timestep too small" in (fake_ngspice / "loop.stop1.log").read_text()
     assert "Data Rows" in (fake_ngspice / "loop.log").read_text()
+
+
+def test_second_stop_runs_with_the_larger_cap(fake_ngspice):
+    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.5n\n")
+    notes = ngspice.run_decks(str(fake_ngspice), ["loop"])
+    assert [note.split("with a ")[1] for note in notes] == ["0.5 ns step cap", "1.5 ns step cap"]
+    assert "tran 10n 108u 0 1.5n" in (fake_ngspice / "loop.sp").read_text()
+    assert (fake_ngspice / "loop.stop2.log").exists()
 
 
 def test_only_the_stopped_deck_runs_again(fake_ngspice):
@@ -157,9 +165,9 @@ def test_only_the_stopped_deck_runs_again(fake_ngspice):
     assert "0 1n" in (fake_ngspice / "trim_0C.sp").read_text()
 
 
-def test_second_stop_gives_no_record(fake_ngspice):
-    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.5n\n")
-    with pytest.raises(MeasurementError, match="failed again on loop.sp"):
+def test_stop_at_every_cap_gives_no_record(fake_ngspice):
+    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.5n 1.5n\n")
+    with pytest.raises(MeasurementError, match="stopped on loop.sp at every step cap"):
         ngspice.run_decks(str(fake_ngspice), ["loop"])
 
 
@@ -167,9 +175,9 @@ def test_other_failure_is_not_repeated(fake_ngspice):
     write_deck(fake_ngspice, "loop", "* missing_model\n")
     with pytest.raises(MeasurementError, match="ngspice failed on loop.sp"):
         ngspice.run_decks(str(fake_ngspice), ["loop"])
-    assert not (fake_ngspice / "loop.stop.log").exists()
+    assert not (fake_ngspice / "loop.stop1.log").exists()
 
 
 def test_missing_deck_fails(fake_ngspice):
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="no such deck"):
         ngspice.run_decks(str(fake_ngspice), ["absent"])

@@ -36,32 +36,32 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 The PTAT generator is drawn, and every row below simulates its extracted netlist (capacitance
 only) with the other blocks as schematics with estimated wire loads. The figures are from the
-CI run of 2026-12-23 at commit e0b0523 on a clean clone (`spec/table.md` of `signoff run
-signoff/hoiru.toml`). That run ended SIGNOFF FAIL on two rows that the drawn core broke, as
-`doc/failures.rst` describes.
+CI run of 2026-12-24 at commit 80f1401 on a clean clone (`spec/table.md` of `signoff run
+signoff/hoiru.toml`). That run ended SIGNOFF FAIL on one row, fref_dropout, whose deck stopped
+on the PSP NaN twice (see below and `doc/failures.rst`).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| code_typ | 1805 to 1995 | 1942.5 | tt 27 C | met |
-| code_85c | 1805 to 4095 | 2310.7 to 2332.1 | all, 85 C | met |
-| temp_error | +-2.5 C | -0.38 to +1.02 C (ss worst, +1.02 C at 85 C) | all, 1.2 V | met |
-| wakeup | at most 50 us | 22 to 31 us (31 us at tt) | all | met |
+| code_typ | 1805 to 1995 | 1943.4 | tt 27 C | met |
+| code_85c | 1805 to 4095 | 2317.5 to 2335.8 | all, 85 C | met |
+| temp_error | +-2.5 C | -0.30 to +1.35 C (ss worst, +1.35 C at 85 C) | all, 1.2 V | met |
+| wakeup | at most 50 us | 23 to 31 us (31 us at tt) | all | met |
 | settle_mismatch | at most 20 us | 18 to 19 us over 20 samples | ss 0 C 1.08 V | met |
 | startup | at most 20 us | 0 to 1 us | all | met |
 | integrator_stability | at least 45 deg | 90.3 to 90.8 deg | all | met |
-| supply_sensitivity | at most 2 %/V | 1.95 (tt), 2.58 (ss), 1.95 (ff) | all, 27 C | missed at ss, fails CI |
+| supply_sensitivity | at most 2 %/V | 1.30 (tt), 1.97 (ss), 1.96 (ff) | all, 27 C | met |
 | supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | missed (stretch) |
-| powerdown_current | at most 100 nA | 9.6 nA | ff 85 C 1.32 V | met |
+| powerdown_current | at most 100 nA | 9.7 nA | ff 85 C 1.32 V | met |
 | active_power | at most 20 uW | 4.31 uW | tt 27 C | met |
 | core_area | reported | 56738 um2 (bounding box of ptat_core) | | reported |
 | late_fref (own row) | at most 20 us | 15 to 19 us | all | met |
-| fref_dropout (own row) | at most 50 us | no figure: the final window's halves differ by 0.2 % | tt | fails CI |
+| fref_dropout (own row) | at most 50 us | DROPOUT_FIGURE | tt | DROPOUT_STATUS |
 | model, logic and flow rows | | not built yet | | open |
 
-The planted faults `dead_startup` (in the schematic and the layout) and `swapped_integrator`
-were caught in that run. The CI run at 8d1487f, where `make signoff` runs every configuration and
-the core's bench takes its nonoverlap as stimulus, gave the same hoiru figures and verdict, and
-SIGNOFF PASS for `signoff/ptat_core.toml`: lock, DRC, LVS, extraction, the core's row
+The loop deck at ff 85 C and the wake-up deck at ff (the same deck) stopped on the PSP NaN at
+17.44 us and ran to the end with half the step cap, as every loop-length bench does once. The
+planted faults `dead_startup` (in the schematic and the layout) and `swapped_integrator` were
+caught. `signoff/ptat_core.toml` ended SIGNOFF PASS: lock, DRC, LVS, extraction, the core's row
 core_settle (16 to 19 us at the three corners, on the extraction) and the planted layout fault
 `m2_source_on_d2`, which fails LVS.
 
