@@ -153,7 +153,8 @@ step cap, and if it stops again, with one and a half times the cap. The bench pr
 each rerun. A deck that stops at all three caps, or fails in any other way, gives no figure.
 Half the cap alone was not enough: in the CI run at 80f1401 the dropout deck stopped at
 266.80 us with the 1 ns cap and at 151.30 us with 0.5 ns, both on an fref edge, so the row had
-no figure. The same deck ran to the end with a 1.5 ns cap (48 us, 928 s of CPU). The supply bench no longer steps the supply inside one 289 us
+no figure. The same deck ran to the end with a 1.2 ns cap (48 us, 1016 s of CPU) and with a
+1.5 ns cap (48 us, 928 s). The supply bench no longer steps the supply inside one 289 us
 transient. It runs the loop deck at the nominal supply and 0.12 V either side, side by side,
 which costs about a tenth more CPU time. The cause inside the model's evaluation is still not
 fixed, and it stays in ``signoff/pending``.

@@ -36,9 +36,8 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 The PTAT generator is drawn, and every row below simulates its extracted netlist (capacitance
 only) with the other blocks as schematics with estimated wire loads. The figures are from the
-CI run of 2026-12-24 at commit 80f1401 on a clean clone (`spec/table.md` of `signoff run
-signoff/hoiru.toml`). That run ended SIGNOFF FAIL on one row, fref_dropout, whose deck stopped
-on the PSP NaN twice (see below and `doc/failures.rst`).
+CI run of 2026-12-24 at commit d7e4553 on a clean clone (`spec/table.md` of `signoff run
+signoff/hoiru.toml`).
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -55,11 +54,13 @@ on the PSP NaN twice (see below and `doc/failures.rst`).
 | active_power | at most 20 uW | 4.31 uW | tt 27 C | met |
 | core_area | reported | 56738 um2 (bounding box of ptat_core) | | reported |
 | late_fref (own row) | at most 20 us | 15 to 19 us | all | met |
-| fref_dropout (own row) | at most 50 us | DROPOUT_FIGURE | tt | DROPOUT_STATUS |
+| fref_dropout (own row) | at most 50 us | 48 us | tt | met |
 | model, logic and flow rows | | not built yet | | open |
 
-The loop deck at ff 85 C and the wake-up deck at ff (the same deck) stopped on the PSP NaN at
-17.44 us and ran to the end with half the step cap, as every loop-length bench does once. The
+Every loop-length bench runs a deck that stops on the PSP NaN again with other step caps
+(`doc/failures.rst`). In that run the loop deck at ff 85 C and the wake-up deck at ff (the same
+deck) stopped at 17.44 us and ran to the end with a 0.5 ns cap, and the dropout deck stopped at
+266.80 us with 1 ns and at 151.30 us with 0.5 ns and ran to the end with 1.5 ns. The
 planted faults `dead_startup` (in the schematic and the layout) and `swapped_integrator` were
 caught. `signoff/ptat_core.toml` ended SIGNOFF PASS: lock, DRC, LVS, extraction, the core's row
 core_settle (16 to 19 us at the three corners, on the extraction) and the planted layout fault
@@ -98,10 +99,14 @@ and the CPU time of all its processes. On this machine (8 cores):
 | c3aaecf, schematic core, tight tolerances (SIGNOFF OPEN) | 112 min | 665 CPU-minutes |
 | e0b0523, drawn core, default tolerances (SIGNOFF FAIL hoiru, ptat_core not reached) | 49 min | 298 CPU-minutes |
 | 8d1487f, every configuration (SIGNOFF FAIL hoiru, SIGNOFF PASS ptat_core), with a few core-level runs beside it | 51 min | 310 CPU-minutes |
+| 80f1401, three supply decks side by side, one rerun cap (SIGNOFF FAIL hoiru on fref_dropout, SIGNOFF PASS ptat_core) | 69 min | 333 CPU-minutes |
+| d7e4553, two rerun caps (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 93 min | 398 CPU-minutes |
 
-Nearly all of it is about 3100 us of whole-macro transients with the 1 ns step cap. That is
-about three times the budget of 100 CPU-minutes, and on 2 cores it would take about 150 minutes,
-over the 120 minutes that CI allows. It stays open in `signoff/pending`.
+Nearly all of it is about 3300 us of whole-macro transients with the 1 ns step cap, and the
+reruns of decks that stop add to it. That is more than three times the budget of 100
+CPU-minutes, and on 2 cores it would take well over the 120 minutes that CI allows. The dropout
+deck starts last and its reruns run one after another, so it sets the wall time. It stays open in
+`signoff/pending`.
 
 ## Use
 
@@ -123,8 +128,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `hoiru_analog` |
 | `layout/` | the layout script of ptat_core, its PCell maker and its PNG renderer |
-| `benches/` | ngspice decks, their post-processing, the trim command and the crossing configuration |
-| `hoiru/` | frequency extraction, bench figures and the one-point trim (Python, numpy) |
+| `benches/` | ngspice decks, their post-processing, the commands that run the loop-length decks (loop, wake-up, dropout, supply, trim) and the crossing configuration |
+| `hoiru/` | frequency extraction, bench figures, the one-point trim and the loop-length deck runner (Python, numpy) |
 | `scripts/` | the device table sweep (`make tables`), the crossings document (`make crossings`) and the decks' edge steps |
 | `tables/` | generated device tables |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
