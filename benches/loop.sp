@@ -2,7 +2,6 @@ Hoiru loop from power-down release
 .include spice/hoiru_analog.spice
 .option num_threads=1
 .options method=gear reltol=1e-3 rshunt=1e12
-.include benches/edge_steps.spice
 
 * SUPPLY AND PINS
 Vdd vdd 0 {vdd}
@@ -20,7 +19,9 @@ Cload fptat 0 10f
 
 * The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
 * ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
-* stops all the same runs again with other caps (hoiru/ngspice.py).
+* stops all the same runs again with other caps (hoiru/ngspice.py). The edge steps of the core
+* decks are left out, because each of their breakpoints cuts the next step to 0.1 ns, which
+* made these decks one and a half times slower.
 .control
 save v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)
 tran 10n 108u 0 1n

@@ -2,7 +2,6 @@ Hoiru loop through a 100 us stop of fref after lock
 .include spice/hoiru_analog.spice
 .option num_threads=1
 .options method=gear reltol=1e-3 rshunt=1e12
-.include benches/edge_steps.spice
 
 * SUPPLY AND PINS
 * fref runs 48 cycles, the loop locks in about 35 us, then fref is held low behind its 1 kOhm
@@ -23,12 +22,14 @@ Cload fptat 0 10f
 
 * The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
 * ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
-* stops all the same runs again with other caps (hoiru/ngspice.py).
+* stops all the same runs again with other caps (hoiru/ngspice.py). The edge steps of the core
+* decks are left out, because each of their breakpoints cuts the next step to 0.1 ns, which
+* made these decks one and a half times slower.
 .control
 save v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)
 tran 10n 276u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata dropout.txt v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)
+wrdata loop_fref_dropout.txt v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)
 .endc
 .end

@@ -6,21 +6,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 import post
-from hoiru import ngspice
+from hoiru import ngspice, read_wrdata
 from hoiru.waves import MeasurementError
 
-LOOP_BENCHES = ("loop", "wakeup", "loop_fref_dropout")
+# The loop and wake-up benches read the same loop deck, and loop_fref_dropout has its own.
+BODIES = {"loop": "loop.sp", "wakeup": "loop.sp", "loop_fref_dropout": "loop_fref_dropout.sp"}
+
+
+def loop_waves(settings, body="loop.sp"):
+    """The record of the loop deck for each name of settings ({name: {"temp_c": .., "vdd": ..}},
+    either may be left out for the corner's own), run once for all benches that need it."""
+    work = os.environ.get("SIGNOFF_DIR", ".")
+    decks = {name: ngspice.compose(os.path.join(ROOT, "benches", body), ROOT, **setting)
+             for name, setting in settings.items()}
+    for note in ngspice.run_shared(work, decks):
+        print(note)
+    return {name: read_wrdata(os.path.join(work, name + ".txt")) for name in settings}
 
 
 def main(bench):
-    if bench not in LOOP_BENCHES:
+    if bench not in BODIES:
         raise MeasurementError(f"unknown loop-length bench {bench!r}")
-    work = os.environ.get("SIGNOFF_DIR", ".")
-    deck = ngspice.compose(os.path.join(ROOT, "benches", bench + ".sp"), ROOT)
-    with open(os.path.join(work, bench + ".sp"), "w") as out:
-        out.write(deck)
-    for note in ngspice.run_decks(work, [bench]):
-        print(note)
+    loop_waves({bench: {}}, BODIES[bench])
     post.main(bench)
 
 

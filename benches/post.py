@@ -8,8 +8,7 @@ from hoiru import benches, read_wrdata
 from hoiru.trim import typical_temperature
 from hoiru.waves import MeasurementError
 
-HELD = "v(xdut.xvco.hold)"
-RELEASE = 1e-6          # pd falls at 1 us in every loop deck
+RELEASE = benches.LOOP_RELEASE
 RAMP_END = 100e-6       # ptat_start supply ramp
 CS2 = 22 * 80.0e-15     # 22 drawn cap_cmim units of 7 um x 7 um with their plate fringe
 PHASE_START = 1.5e-6    # nonoverlap gaps are read after the first cycle
@@ -37,18 +36,18 @@ def main(bench):
     fref, vref = setting("FREF"), setting("VREF")
     if bench == "loop":
         wave = data("loop.txt")
-        figures = benches.loop_figures(wave, fref, vref, vdd, RELEASE, HELD)
+        figures = benches.loop_figures(wave, fref, vref, vdd, RELEASE, benches.LOOP_HELD)
         start = RELEASE + benches.LOOP_WINDOW_DELAY
         figures.update(benches.packet_figures(wave, vref, vdd, start, start + 64 / fref))
         figures["temperature_c"] = typical_temperature(figures["code"])
     elif bench == "wakeup":
-        figures = benches.wakeup_figures(data("wakeup.txt"), fref, vref, vdd, RELEASE, HELD)
+        figures = benches.wakeup_figures(data("wakeup.txt"), fref, vref, vdd, RELEASE, benches.LOOP_HELD)
     elif bench == "ptat_settle":
         figures = benches.ptat_settle_figures(data("ptat.txt"), fref, temp, CS2, RELEASE)
     elif bench == "ptat_late_fref":
         figures = benches.ptat_late_figures(data("ptat.txt"), fref, vdd, temp, CS2, RELEASE)
     elif bench == "loop_fref_dropout":
-        figures = benches.dropout_figures(data("dropout.txt"), fref, vref, vdd, HELD)
+        figures = benches.dropout_figures(data("loop_fref_dropout.txt"), fref, vref, vdd, benches.LOOP_HELD)
     elif bench == "ptat_start":
         figures = benches.ptat_start_figures(data("ptat.txt"), fref, temp, CS2, RAMP_END)
     elif bench == "nonoverlap":

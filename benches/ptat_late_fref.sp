@@ -1,7 +1,7 @@
 Hoiru PTAT generator released from power-down before fref starts
 .option num_threads=1
 .options method=gear reltol=1e-3 rshunt=1e12
-.include benches/edge_steps.spice
+.include benches/edge_steps_late.spice
 
 * SUPPLY AND PINS
 * fref stays low behind its 1 kOhm source for 200 us after the release at 1 us, so the core's

@@ -436,3 +436,57 @@ apart.
 recovery anywhere up to the limit stays out of it, and the deck runs to 276 us. ``signoff sim``
 of ``loop_fref_dropout`` at tt on the drawn core with the new spine order read 47 us (final
 471.36 kHz, 471.41 kHz before the gap).
+
+CI takes more than its 100 CPU-minutes
+--------------------------------------
+
+*Seen:* the CI run at d7e4553 took 398 CPU-minutes and 93 minutes of wall time on 8 cores. On a
+2-core machine it would run past the 120 minutes that CI allows.
+
+*Cause:* three things, found by timing single decks on this machine.
+
+- About 28 loop-length decks ran, but several were the same deck. The trim's 27 C deck, the
+  supply bench's nominal deck, the loop bench at 27 C and the wake-up bench at tt all simulate
+  the same circuit at the same setting (their records in the CI run at d7e4553 give the same
+  code to the last digit), and so do the loop and wake-up decks at ff 85 C.
+- The edge steps made each loop-length deck half again as long as it needed to be. Each of
+  their time points is a breakpoint, and after a breakpoint ngspice cuts its next step to a
+  tenth of the distance to the next one, here 0.1 ns. In the record of the trim's tt 27 C deck
+  80 000 of the 172 000 time points fall in the 100 ns after an fref edge. A 20 us stretch of that
+  deck took 88.9 s of CPU with the edge steps and the 1 ns cap and 57.0 s with the cap alone.
+  ``trtol=20``, ``method=trap`` and ``reltol=2e-3`` each changed it by under 5 %.
+- ``ptat_late_fref`` ran the edge steps through the 200 us in which fref is away and nothing
+  switches: 271 s of CPU for its 245 us.
+
+*Fix:*
+
+- A loop-length deck runs once for all benches of a signoff run (``run_shared`` in
+  ``hoiru/ngspice.py``). Its folder is named by what it simulates: the deck's statements with the
+  files it includes read in place of their paths, without the title, comments and record names.
+  Every bench that needs it takes a copy of its logs and record. The wake-up bench reads the
+  loop deck's record, so ``benches/wakeup.sp`` is gone. 21 loop decks and the dropout deck are
+  left, about 2540 us of whole-macro transient against 3300 us.
+- The loop-length decks keep the 1 ns cap and drop the edge steps. Run whole without them, the
+  loop decks at tt 27 C, tt 85 C, ss 85 C 1.08 V and ff 85 C 1.32 V all ran to the end (the last
+  one had stopped at 17.44 us with the edge steps in the CI run at d7e4553), in 330 to 339 s of
+  CPU each with eight runs on the eight cores. The codes moved by +0.54, +0.46, -0.92 and -1.81
+  (the last against the 0.5 ns rerun of the CI run), which is 0.3 C at most at 85 C. Without a
+  cap the same four decks stopped between 4.6 and 46 us, and a 2 ns cap (227 s) moved the tt 27 C
+  code by +1.2.
+- The edge steps also made the loop decks less accurate, not more. The supply bench at tt read
+  1.30 %/V with them in the CI run at d7e4553 (fPTAT 473.733, 474.453 and 475.191 kHz at 1.08,
+  1.2 and 1.32 V). Without them it read 1.78 %/V (473.57, 474.58 and 475.09 kHz). With
+  ``trtol=1``, which holds the truncation error seven times tighter, it read 1.80 %/V without
+  the edge steps (473.843, 474.867 and 475.551 kHz) and 1.68 %/V with them (473.856, 474.811 and
+  475.466 kHz). So the figure near 1.8 %/V is the one that holds as the steps shrink, and the
+  earlier 1.30 %/V (and with it the 1.97 and 1.96 %/V at ss and ff) was off by the time
+  discretisation of the fref edges. The supply figures of the next CI run use the decks without
+  edge steps.
+- The edge steps of ``ptat_late_fref`` start 200 us after the release
+  (``benches/edge_steps_late.spice``, from the same script). At tt the deck took 82 s of CPU, and
+  its figures were the same to the fourth digit.
+
+Not enough: the figures of the next CI run are in the README, and the budget stays open in
+``signoff/pending``. Of what is left, the core-level decks cost about 45 CPU-minutes, nearly all
+of it the 20 mismatch samples of ``ptat_settle`` (53 s each at ss) and ``ptat_start`` with its
+start-up fault (247 s at each corner).

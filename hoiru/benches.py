@@ -13,6 +13,8 @@ from hoiru.trim import temperature_errors
 from hoiru.waves import MeasurementError, column
 
 BOLTZMANN_OVER_Q = 8.617333e-5
+LOOP_RELEASE = 1e-6           # pd falls at 1 us in every loop deck
+LOOP_HELD = "v(xdut.xvco.hold)"
 LOOP_WINDOW_DELAY = 40e-6     # the loop locks in about 30 us; the window halves show it
 LOOP_WINDOW_CYCLES = 64
 WAKEUP_FINAL_DELAY = 40e-6

@@ -29,7 +29,7 @@ def test_missing_record_prints_no_figure(tmp_path, bench):
     "bench, case, record, message",
     [
         ("ptat_late_fref", "ptat_garbled.txt", "ptat.txt", "line 3: 5 fields, the header has 6"),
-        ("loop_fref_dropout", "dropout_garbled.txt", "dropout.txt", "line 3: '1.2000000O0e+00' is not a number"),
+        ("loop_fref_dropout", "dropout_garbled.txt", "loop_fref_dropout.txt", "line 3: '1.2000000O0e+00' is not a number"),
     ],
 )
 def test_garbled_record_prints_no_figure(tmp_path, cases, bench, case, record, message):

@@ -1,31 +1,0 @@
-Hoiru wake-up from power-down release
-.include spice/hoiru_analog.spice
-.option num_threads=1
-.options method=gear reltol=1e-3 rshunt=1e12
-.include benches/edge_steps.spice
-
-* SUPPLY AND PINS
-Vdd vdd 0 {vdd}
-Vpd pd_src 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
-Rpd pd_src pd 1k
-Cpd pd 0 100f
-Vfref fref_src 0 pulse(0 {vdd} 0.3u 5n 5n {0.5/fref-5n} {1/fref})
-Rfref fref_src fref 1k
-Vvref vref_src 0 {vref}
-Rvref vref_src vref 10k
-
-* MACRO AND COUNTER INPUT
-Xdut vdd 0 pd fref vref fptat hoiru_analog
-Cload fptat 0 10f
-
-* The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
-* ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
-* stops all the same runs again with other caps (hoiru/ngspice.py).
-.control
-save v(fptat) v(xdut.y) v(xdut.xvco.hold)
-tran 10n 108u 0 1n
-set wr_singlescale
-set wr_vecnames
-wrdata wakeup.txt v(fptat) v(xdut.y) v(xdut.xvco.hold)
-.endc
-.end
