@@ -490,3 +490,57 @@ Not enough: the figures of the next CI run are in the README, and the budget sta
 ``signoff/pending``. Of what is left, the core-level decks cost about 45 CPU-minutes, nearly all
 of it the 20 mismatch samples of ``ptat_settle`` (53 s each at ss) and ``ptat_start`` with its
 start-up fault (247 s at each corner).
+
+The supply figures were inside the time discretisation error
+------------------------------------------------------------
+
+*Seen:* without the edge steps in the loop decks (see the entry above) the supply bench read
+1.78 %/V at tt, 2.34 %/V at ss (472.07, 473.39 and 473.97 kHz) and 1.53 %/V at ff, against
+1.30, 1.97 and 1.96 %/V in the CI run at d7e4553, so the row is missed at ss.
+
+*Cause:* the edge steps' 0.1 ns steps after every fref edge integrate the switched-capacitor
+charge differently from the truncation-controlled steps elsewhere, and the difference moved
+fPTAT by up to 0.08 % from deck to deck. With ``trtol=1`` the ss decks read 472.284, 473.551 and
+474.416 kHz, 2.23 %/V, and the tt decks 1.80 %/V without the edge steps and 1.68 %/V with them
+(entry above). So the row was never met at ss. The low side carries it: fPTAT falls 0.28 % from
+1.2 to 1.08 V against a 0.12 % rise to 1.32 V, and the core alone (``ptat_settle`` at ss 27 C,
+20 mismatch samples) lowers Iptat by about 0.3 % at 1.08 V.
+
+*Fix:* none yet. The three attempts on the core are recorded in the supply entry above, and the
+row stays in ``signoff/pending`` with its figure of 2.34 %/V at ss.
+
+Routing of the counter took 20 iterations on the platform's tracks
+------------------------------------------------------------------
+
+*Seen:* with the ihp-sg13g2 platform's own track file and a layer adjustment of 0.05, detailed
+routing of hoiru_counter started at 123 violations and needed 20 iterations, with one violation
+left from the fourth to the nineteenth. The flow took 168 s of wall time.
+
+*Cause:* the platform's tracks miss the standard cells' pin grid.
+
+*Fix:* ``flow/hoiru_counter/make_tracks.tcl`` sets pitches of 0.48 um in x and 0.42 um in y on
+Metal1 to Metal5, and ``fastroute.tcl`` a layer adjustment of 0.3. Routing then starts at 37
+violations and ends clean in four iterations, and the flow takes 68 to 83 s.
+
+The flow's timing could read infinite slack
+-------------------------------------------
+
+*Seen:* an openroad session that had not read the SDC printed ``worst slack max INF``, which
+Python reads as infinity and which would pass a lower limit of 0 ns.
+
+*Fix:* ``benches/flow.py`` refuses a slack that is not finite, and a corner with nets that have
+no parasitics. It also reads the antenna and unrouted-net counts from lines that its own session
+prints on the final layout, because a clean run leaves the detailed-route DRC report and the
+antenna log empty.
+
+The logic bench cannot see a one-flop gate synchroniser
+-------------------------------------------------------
+
+*Seen:* with the gate synchroniser cut to one flip-flop, the logic bench still read no failure.
+
+*Cause:* in Icarus both ends of the gate move by the same clk_ptat edge, so the count is the same,
+and a simulator without metastability cannot show what the second flop is for.
+
+*Fix:* the planted logic fault is a different slip that the bench does catch: valid no longer
+cleared for a count outside 1000 to 4094 (``tests/faults/logic_valid_set_only.patch``, nine
+failures). The synchroniser's depth is held by review of the RTL only.

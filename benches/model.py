@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from loop_run import loop_waves
+from hoiru import benches
+from hoiru.frequency import worst
+from hoiru.model_params import model_parameters
+from hoiru.trim import temperature_errors
+from hoiru.waves import MeasurementError
+
+TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
+CODE_LINE = re.compile(r"^code_(\d+)c = (\S+)$")
+
+
+def read_codes(text):
+    """Codes the model bench prints, one for each temperature of TEMPERATURES."""
+    codes = {}
+    for line in text.splitlines():
+        match = CODE_LINE.match(line.strip())
+        if match is None:
+            continue
+        temp_c = float(match.group(1))
+        try:
+            codes[temp_c] = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"unreadable code in the model's output: {line.strip()!r}") from error
+    missing = [f"{temp_c:g}" for temp_c in TEMPERATURES if temp_c not in codes]
+    if missing:
+        raise MeasurementError(f"the model printed no code at {', '.join(missing)} C")
+    return {temp_c: codes[temp_c] for temp_c in TEMPERATURES}
+
+
+def agreement(model, transistors):
+    """The model's trimmed temperature minus the transistors', at each temperature, and the one
+    furthest from zero. Both are trimmed at 27 C."""
+    model_errors = temperature_errors(model)
+    transistor_errors = temperature_errors(transistors)
+    differences = {temp_c: model_errors[temp_c] - transistor_errors[temp_c] for temp_c in TEMPERATURES}
+    return differences, worst(differences.values(), key=abs)
+
+
+def model_codes(work, parameters):
+    program = os.path.join(work, "model_tb.vvp")
+    overrides = [f"-Pmodel_tb.{name}={value!r}" for name, value in parameters.items()]
+    compile_log = subprocess.run(
+        ["iverilog", "-g2012", "-s", "model_tb", "-o", program, *overrides,
+         os.path.join(ROOT, "model", "hoiru_model.sv"), os.path.join(ROOT, "benches", "model_tb.sv")],
+        capture_output=True, text=True)
+    if compile_log.returncode:
+        raise MeasurementError(f"iverilog failed: {compile_log.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", program], cwd=work, capture_output=True, text=True)
+    with open(os.path.join(work, "model.log"), "w") as log:
+        log.write(run.stdout + run.stderr)
+    if run.returncode:
+        raise MeasurementError("vvp failed, see model.log")
+    return read_codes(run.stdout)
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fref = float(os.environ["SIGNOFF_FREF"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+
+    # The transistor loops are the trim's decks at this corner, so they run once for both.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        loops = pool.submit(loop_waves, {f"model_loop_{temp_c:g}C": {"temp_c": temp_c} for temp_c in TEMPERATURES})
+        notes = []
+        parameters = model_parameters(work, notes=notes)
+        for note in notes:
+            print(note)
+        model = model_codes(work, parameters)
+        waves = loops.result()
+
+    transistors = {}
+    for temp_c in TEMPERATURES:
+        figures = benches.loop_figures(waves[f"model_loop_{temp_c:g}C"], fref, vref, vdd,
+                                       benches.LOOP_RELEASE, benches.LOOP_HELD)
+        transistors[temp_c] = figures["code"]
+    differences, worst_difference = agreement(model, transistors)
+    for temp_c in TEMPERATURES:
+        print(f"code_model_{temp_c:g}c = {model[temp_c]:.2f}")
+        print(f"code_transistors_{temp_c:g}c = {transistors[temp_c]:.2f}")
+        print(f"difference_{temp_c:g}c = {differences[temp_c]:.4f}")
+    print(f"agreement_c = {worst_difference:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"no figure: {error}")
+        sys.exit(1)
