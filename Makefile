@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_27C
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps layout loop tables pytest signoff test crossings clean
+.PHONY: all deps layout loop tables pytest signoff test crossings datasheet clean
 
 all: loop
 
@@ -62,6 +62,16 @@ crossings: layout
 	$(PYTHON) scripts/crossings_doc.py benches/crossings.toml $(CROSSING_RUN) build/crossings.stamp > doc/crossings.rst.new
 	@mv doc/crossings.rst.new doc/crossings.rst
 	@! grep -q "status = [^0]" build/crossings.stamp
+
+# DATASHEET
+# Outside CI. The plots and the table of doc/datasheet.rst come from a finished signoff run of
+# hoiru, named in RUN_LABEL (for example "CI run of 2026-12-24 at 1234abc").
+RUN ?= build/signoff/hoiru
+RUN_LABEL ?= signoff run in $(RUN)
+
+datasheet:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-datasheet.txt
+	$(PYTHON) scripts/datasheet.py $(RUN) "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

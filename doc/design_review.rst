@@ -162,8 +162,11 @@ most of a budget, and *low* where it only costs margin.
      - high
      - MC2b holds MC2's drain, the pMOS cascodes are 1 um long, XSR and XSG are equal and 4 um
        wide, the nonoverlap's delay devices are 1.5 um long, and the integrator's input pair is
-       80 um wide so its tail keeps its current at 1.08 V (``doc/failures.rst``, four attempts).
-       The supply bench reads 1.89 %/V at ss and 1.32 %/V at ff.
+       80 um wide so its tail keeps its current at 1.08 V (``doc/failures.rst``, four attempts),
+       and on the drawn core XSR and XSG are 8 um wide. The 1.97 %/V that met the row at ss was
+       inside the time discretisation error of the edge-stepped loop decks. Without the edge
+       steps the bench reads 1.78, 2.34 and 1.53 %/V at tt, ss and ff (2.23 %/V at ss with
+       ``trtol=1``), so the row is missed at ss and listed in ``signoff/pending``.
      - ``supply`` at every corner (rows ``supply_sensitivity`` and its stretch)
    * - F3
      - CI ran about 28 loop-length transients one trim temperature after another, over 100
@@ -172,8 +175,10 @@ most of a budget, and *low* where it only costs margin.
      - The trim runs its four temperatures side by side, the loop window opens 40 us after
        release (the halves of the window must agree within 0.1 %), the supply bench runs its
        three supplies side by side, and the PTAT final window is 30 to 42 us. The README gives
-       the CI time in CPU-minutes and wall time. Not enough: the CI run at 08102ba took 648
-       CPU-minutes, listed in ``signoff/pending``.
+       the CI time in CPU-minutes and wall time. A loop deck now runs once for every bench that
+       needs it, the loop decks drop the edge steps (which made them half again as long), and
+       the late-fref deck's edge steps start with fref (``doc/failures.rst``). Not enough: see the
+       README for the last CI run, listed in ``signoff/pending``.
      - The CI time in the README
    * - F4
      - The start-up node s is reset only in power-down, so the core's restart after fref comes

@@ -486,10 +486,11 @@ CI takes more than its 100 CPU-minutes
   (``benches/edge_steps_late.spice``, from the same script). At tt the deck took 82 s of CPU, and
   its figures were the same to the fourth digit.
 
-Not enough: the figures of the next CI run are in the README, and the budget stays open in
-``signoff/pending``. Of what is left, the core-level decks cost about 45 CPU-minutes, nearly all
-of it the 20 mismatch samples of ``ptat_settle`` (53 s each at ss) and ``ptat_start`` with its
-start-up fault (247 s at each corner).
+Not enough: the CI run at 8c7dacb, with the model, logic and flow added, took 190 CPU-minutes
+and 40 minutes of wall time on 8 cores (398 and 93 before), and the budget stays open in
+``signoff/pending``. By the times of single decks run alone, the core-level decks cost about 50
+CPU-minutes, nearly all of it the 20 mismatch samples of ``ptat_settle`` (53 s each at ss) and
+``ptat_start`` with its start-up fault (247 s at each corner).
 
 The supply figures were inside the time discretisation error
 ------------------------------------------------------------

@@ -1,0 +1,102 @@
+Hoiru temperature sensor macro
+==============================
+
+Hoiru is an on-die temperature sensor macro on IHP SG13G2 for an optical-link transceiver. A
+frequency-locked loop sets a clock, fPTAT, proportional to absolute temperature, and the counter
+logic turns it into a 12-bit code over 4096 cycles of the 1 MHz reference:
+
+    code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
+
+A gain fitted at 27 C (a one-point trim) turns the code into a temperature. The code is near 1940
+at 27 C and 2320 at 85 C at typical, about 6.6 counts a degree.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Function
+   * - vdd, vss
+     - analog
+     - supply
+     - 1.2 V core supply and ground
+   * - pd
+     - analog, logic
+     - in
+     - power-down, high; gates both clocks and cuts every analog branch
+   * - fref
+     - analog
+     - in
+     - 1 MHz reference clock
+   * - vref
+     - analog
+     - in
+     - 0.6 V reference, a gate load only
+   * - fptat
+     - analog
+     - out
+     - PTAT clock, rail to rail, to the counter's clk_ptat
+   * - clk_ref, clk_ptat
+     - logic
+     - in
+     - fREF and fPTAT
+   * - rst_n
+     - logic
+     - in
+     - asynchronous reset, low
+   * - code[11:0]
+     - logic
+     - out
+     - fPTAT cycles in the last 4096-cycle gate
+   * - valid
+     - logic
+     - out
+     - high for a code from 1000 to 4094 from a gate in which fptat ran throughout
+   * - seq[1:0]
+     - logic
+     - out
+     - counts delivered codes
+
+Operating conditions
+--------------------
+
+- Supply 1.08 to 1.32 V (sg13_lv core supply), 0 to 85 C.
+- fREF 1 MHz, vref 0.6 V, both supplied by the chip.
+- The first code arrives 4180 fREF cycles (4.2 ms) after pd or rst_n is released, and one follows
+  every 4116 cycles. The loop is within 1 % of its final fPTAT within 50 us of the release.
+
+Performance
+-----------
+
+Every row of the specification is judged by ``signoff run signoff/hoiru.toml``. The PTAT generator
+is simulated from its extracted layout (capacitance only), the other analog blocks from their
+schematics with estimated wire loads, the model row from the real-number model against the
+transistors, and the logic rows from Icarus and the OpenROAD flow. "Worst" is the figure furthest
+towards the limit, at the corner in "Where".
+
+.. include:: datasheet_table.rst
+
+Plots
+-----
+
+Each plot names the run that made it. ``make datasheet RUN=... RUN_LABEL=...`` regenerates the
+plots and the table above from a finished signoff run.
+
+.. image:: datasheet_code.png
+
+.. image:: datasheet_error.png
+
+.. image:: datasheet_wakeup.png
+
+.. image:: ptat_core_layout.png
+
+Limitations
+-----------
+
+- Supply sensitivity is 2.34 %/V at ss, over its 2 %/V limit (``signoff/pending``).
+- The model's error under mismatch (a stretch row) is not measured yet.
+- ngspice's devices are silent in transient, so no noise figure is given.

@@ -34,37 +34,89 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 ## Results
 
-The PTAT generator is drawn, and every row below simulates its extracted netlist (capacitance
-only) with the other blocks as schematics with estimated wire loads. The figures are from the
-CI run of 2026-12-24 at commit d7e4553 on a clean clone (`spec/table.md` of `signoff run
-signoff/hoiru.toml`).
+The PTAT generator is drawn, and every transistor row below simulates its extracted netlist
+(capacitance only) with the other blocks as schematics with estimated wire loads. The figures are
+from the CI run of 2026-12-24 at commit 8c7dacb on a clean clone (`spec/table.md` of `signoff run
+signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table with its plots.
 
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| code_typ | 1805 to 1995 | 1943.4 | tt 27 C | met |
-| code_85c | 1805 to 4095 | 2317.5 to 2335.8 | all, 85 C | met |
-| temp_error | +-2.5 C | -0.30 to +1.35 C (ss worst, +1.35 C at 85 C) | all, 1.2 V | met |
-| wakeup | at most 50 us | 23 to 31 us (31 us at tt) | all | met |
-| settle_mismatch | at most 20 us | 18 to 19 us over 20 samples | ss 0 C 1.08 V | met |
-| startup | at most 20 us | 0 to 1 us | all | met |
-| integrator_stability | at least 45 deg | 90.3 to 90.8 deg | all | met |
-| supply_sensitivity | at most 2 %/V | 1.30 (tt), 1.97 (ss), 1.96 (ff) | all, 27 C | met |
-| supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | missed (stretch) |
-| powerdown_current | at most 100 nA | 9.7 nA | ff 85 C 1.32 V | met |
-| active_power | at most 20 uW | 4.31 uW | tt 27 C | met |
-| core_area | reported | 56738 um2 (bounding box of ptat_core) | | reported |
-| late_fref (own row) | at most 20 us | 15 to 19 us | all | met |
-| fref_dropout (own row) | at most 50 us | 48 us | tt | met |
-| model, logic and flow rows | | not built yet | | open |
+| Row | Limit | Figure | Corners | Source | Status |
+|---|---|---|---|---|---|
+| code_typ | 1805 to 1995 | 1943.9 | tt 27 C | transistors | met |
+| code_85c | 1805 to 4095 | 2316.6 to 2333.9 | all, 85 C | transistors | met |
+| temp_error | +-2.5 C | -0.14 to +1.32 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
+| wakeup | at most 50 us | 23 to 31 us (31 us at tt) | all | transistors | met |
+| settle_mismatch | at most 20 us | 18 to 19 us over 20 samples | ss 0 C 1.08 V | transistors | met |
+| startup | at most 20 us | 0 to 1 us | all | transistors | met |
+| integrator_stability | at least 45 deg | 90.3 to 90.8 deg | all | transistors | met |
+| supply_sensitivity | at most 2 %/V | 1.78 (tt), 2.34 (ss), 1.53 (ff) | all, 27 C | transistors | missed at ss, pending |
+| supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | missed (stretch) |
+| powerdown_current | at most 100 nA | 9.7 nA | ff 85 C 1.32 V | transistors | met |
+| active_power | at most 20 uW | 4.31 uW | tt 27 C | transistors | met |
+| model_agreement | +-1 C | 0.13 C | tt | model against transistors | met |
+| model_mismatch_stretch | +-2.5 C | not measured | all | model | open (stretch) |
+| logic_bench | 0 failures | 0 | | RTL in Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
+| flow_violations | 0 | 0 | | OpenROAD flow | met |
+| flow_setup | at least 0 ns | 898.7 ns | slow and fast | OpenROAD flow | met |
+| flow_hold | at least 0 ns | 0.097 ns | slow and fast | OpenROAD flow | met |
+| logic_area | reported | 8578.5 um2 (core area) | | OpenROAD flow | reported |
+| core_area | reported | 56738 um2 (bounding box of ptat_core) | | drawn layout | reported |
+| late_fref (own row) | at most 20 us | 15 to 19 us | all | transistors | met |
+| fref_dropout (own row) | at most 50 us | 48 us | tt | transistors | met |
 
-Every loop-length bench runs a deck that stops on the PSP NaN again with other step caps
-(`doc/failures.rst`). In that run the loop deck at ff 85 C and the wake-up deck at ff (the same
-deck) stopped at 17.44 us and ran to the end with a 0.5 ns cap, and the dropout deck stopped at
-266.80 us with 1 ns and at 151.30 us with 0.5 ns and ran to the end with 1.5 ns. The
-planted faults `dead_startup` (in the schematic and the layout) and `swapped_integrator` were
-caught. `signoff/ptat_core.toml` ended SIGNOFF PASS: lock, DRC, LVS, extraction, the core's row
-core_settle (16 to 19 us at the three corners, on the extraction) and the planted layout fault
-`m2_source_on_d2`, which fails LVS.
+The supply row at ss was met before (1.97 %/V) only within the time discretisation error of the
+edge steps that the loop decks then had (`doc/failures.rst`). No loop-length deck stopped on the
+PSP NaN in that run, so none ran again with another step cap. The planted faults
+`dead_startup` (in the schematic and the layout), `swapped_integrator` and
+`logic_valid_set_only` were caught. `signoff/ptat_core.toml` ended SIGNOFF PASS: lock, DRC, LVS,
+extraction, the core's row core_settle (16 to 19 us at the three corners, on the extraction) and
+the planted layout fault `m2_source_on_d2`, which fails LVS. The hoiru configuration ended
+SIGNOFF OPEN, with the supply row as its only failing row, listed in `signoff/pending`.
+
+## Model
+
+`model/hoiru_model.sv` is a real-number model of the analog macro for Icarus. It steps every
+5 ns and reads like the loop's equations: Iptat = fREF Cs2(T) n_eff(T) VT ln 8 from the measured
+fREF, Iout = fPTAT Cs1 (vref + residue(T)), the difference integrated on Cint into vctl, and a
+ring whose frequency follows vctl and the core's current within its measured range. The core
+starts after a delay and settles with one time constant, decays while fref is absent and starts
+again after it returns, and in power-down every state resets and fptat stays low.
+
+The model bench (`benches/model.py`) takes the model's parameters from short block decks at its
+corner (`hoiru/model_params.py` with `benches/model_*.sp`): the pair's V(R) against temperature
+at the core's own current, the copy into y, the charge Cs1 takes and the residue on y at a forced
+fPTAT, Cint from a current step, the core's start, decay and restart, and the ring's frequency
+over a vctl staircase. It then runs the model from 0 to 85 C beside the transistor loop at 0, 27,
+55 and 85 C (the trim's decks, run once for both), trims both at 27 C and prints the largest
+difference of the trimmed temperatures as `agreement_c`. The block decks take about 10
+CPU-minutes a corner, most of it a 204 us core deck.
+
+## Logic
+
+`rtl/hoiru_counter.sv` turns fPTAT into the code. After rst_n or pd is released it waits 64 fREF
+cycles for the loop, opens a gate of 4096 fREF cycles, and counts clk_ptat edges through a
+two-flop gate synchroniser, saturating at 4095. 16 cycles after the gate closes the count is
+static and is copied into code. Before each gate a clk_ref register clears the count and the
+synchroniser, so a stopped fptat reads 0 and never repeats an old code.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | in | fREF, 1 MHz |
+| clk_ptat | in | fPTAT from the macro |
+| rst_n | in | asynchronous reset, low |
+| pd | in | power-down, high; clears valid at once and restarts the settling wait |
+| code[11:0] | out | fPTAT cycles in the last gate |
+| valid | out | high only for a count from 1000 to 4094 from a gate in which fptat never stopped for 32 fREF cycles |
+| seq[1:0] | out | counts delivered codes, so a reader sees updates stop when fref stops |
+
+The first code arrives 4180 fREF cycles after release and one follows every 4116 cycles. The
+Icarus bench (`benches/logic_tb.sv`, run by `benches/logic.py`) drives the counter from the model
+and checks the codes at 0, 27, 55 and 85 C within one count of the model's fPTAT, valid through
+wake-up, after pd and after reset in the middle of a gate, clk_ptat held low after a valid code,
+fref stopped for 100 us, and both clocks at the ends of their ranges. It prints its failures and
+the number of unknown output bits after reset and after pd. The counter goes through the kit's
+stock OpenROAD flow (`flow/hoiru_counter/`, run by `benches/flow.py`) with the slow and fast
+Liberty corners, and is then timed one corner at a time with a 5 % derate.
 
 ## Layout
 
@@ -91,7 +143,7 @@ every row of `signoff/hoiru.toml` simulates its extraction (capacitance only).
 
 ## CI time
 
-`.ci/run` installs make and rsync, runs `make test` with an empty HOME, and prints its wall time
+`.ci/run` installs make, rsync and GNU time, runs `make test` with an empty HOME, and prints its wall time
 and the CPU time of all its processes. On this machine (8 cores):
 
 | Run | Wall time | CPU time |
@@ -101,12 +153,16 @@ and the CPU time of all its processes. On this machine (8 cores):
 | 8d1487f, every configuration (SIGNOFF FAIL hoiru, SIGNOFF PASS ptat_core), with a few core-level runs beside it | 51 min | 310 CPU-minutes |
 | 80f1401, three supply decks side by side, one rerun cap (SIGNOFF FAIL hoiru on fref_dropout, SIGNOFF PASS ptat_core) | 69 min | 333 CPU-minutes |
 | d7e4553, two rerun caps (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 93 min | 398 CPU-minutes |
+| 8c7dacb, shared loop decks without edge steps, with the model, logic and flow (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 40 min | 190 CPU-minutes |
 
-Nearly all of it is about 3300 us of whole-macro transients with the 1 ns step cap, and the
-reruns of decks that stop add to it. That is more than three times the budget of 100
-CPU-minutes, and on 2 cores it would take well over the 120 minutes that CI allows. The dropout
-deck starts last and its reruns run one after another, so it sets the wall time. It stays open in
-`signoff/pending`.
+Each loop-length deck now runs once for every bench that needs it (21 loop decks and the 276 us
+dropout deck, about 2540 us of whole-macro transient), and the loop decks no longer carry the edge
+steps, which made them half again as long. By the times of single decks run alone, the core-level decks (20 mismatch samples, `ptat_start` at
+three corners and again for its planted fault, `ptat_late_fref`) cost about 50 CPU-minutes, the
+model's block decks 10 and the logic and flow about 8. That is still nearly
+twice the budget of 100 CPU-minutes. On 2 cores it would take about 95 minutes if the work
+spread evenly, near the 120 minutes that CI allows. The dropout deck starts last and runs nearly
+alone at the end. It stays open in `signoff/pending`.
 
 ## Use
 
@@ -115,10 +171,13 @@ make            # the loop at tt 1.2 V 27 C: prints code, fptat_khz and temperat
 make test       # what CI runs: device tables, pytest, signoff run on every configuration, the pending list
 make layout     # the drawn PTAT core: build/gds/ptat_core.gds and doc/ptat_core_layout.png
 make crossings  # outside CI: each block's shortest bench at the six crossings, written to doc/crossings.rst
+make datasheet RUN=build/signoff/hoiru RUN_LABEL="..."  # outside CI: the datasheet's plots and table from a finished run
 ```
 
 The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
-KLayout with the kit's PCells, Python 3 with pip, and `signoff`, the sign-off command. `make` and
+KLayout with the kit's PCells, Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), GNU time, Python 3 with pip,
+and `signoff`, the sign-off command. `make` and
 `make test` install numpy, pytest and gdstk from `requirements.txt` first. `signoff run` judges every
 row of the specification from the project's own benches. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -128,9 +187,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `hoiru_analog` |
 | `layout/` | the layout script of ptat_core, its PCell maker and its PNG renderer |
-| `benches/` | ngspice decks, their post-processing, the commands that run the loop-length decks (loop, wake-up, dropout, supply, trim) and the crossing configuration |
-| `hoiru/` | frequency extraction, bench figures, the one-point trim and the loop-length deck runner (Python, numpy) |
+| `benches/` | ngspice decks, their post-processing, the commands that run the loop-length decks (loop, wake-up, dropout, supply, trim), the model, logic and flow benches, and the crossing configuration |
+| `hoiru/` | frequency extraction, bench figures, the one-point trim, the deck runner and the model's parameter fits (Python, numpy) |
 | `scripts/` | the device table sweep (`make tables`), the crossings document (`make crossings`) and the decks' edge steps |
 | `tables/` | generated device tables |
+| `model/` | the real-number model of the analog macro |
+| `rtl/` | the counter logic |
+| `flow/` | the counter's OpenROAD flow configuration, constraints and timing script |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
