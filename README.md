@@ -154,14 +154,16 @@ and the CPU time of all its processes. On this machine (8 cores):
 | 80f1401, three supply decks side by side, one rerun cap (SIGNOFF FAIL hoiru on fref_dropout, SIGNOFF PASS ptat_core) | 69 min | 333 CPU-minutes |
 | d7e4553, two rerun caps (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 93 min | 398 CPU-minutes |
 | 8c7dacb, shared loop decks without edge steps, with the model, logic and flow (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 40 min | 190 CPU-minutes |
+| 637a753, the same benches with the datasheet's sources added (same figures, SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 47 min | 220 CPU-minutes |
 
 Each loop-length deck now runs once for every bench that needs it (21 loop decks and the 276 us
 dropout deck, about 2540 us of whole-macro transient), and the loop decks no longer carry the edge
 steps, which made them half again as long. By the times of single decks run alone, the core-level decks (20 mismatch samples, `ptat_start` at
 three corners and again for its planted fault, `ptat_late_fref`) cost about 50 CPU-minutes, the
-model's block decks 10 and the logic and flow about 8. That is still nearly
-twice the budget of 100 CPU-minutes. On 2 cores it would take about 95 minutes if the work
-spread evenly, near the 120 minutes that CI allows. The dropout deck starts last and runs nearly
+model's block decks 10 and the logic and flow about 8. The two runs of the same
+benches differ by 30 CPU-minutes, which we put down to how busy the eight cores were. That is
+still about twice the budget of 100 CPU-minutes. On 2 cores it would take 95 to 110 minutes if
+the work spread evenly, near the 120 minutes that CI allows. The dropout deck starts last and runs nearly
 alone at the end. It stays open in `signoff/pending`.
 
 ## Use
