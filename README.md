@@ -161,7 +161,7 @@ dropout deck, about 2540 us of whole-macro transient), and the loop decks no lon
 steps, which made them half again as long. By the times of single decks run alone, the core-level decks (20 mismatch samples, `ptat_start` at
 three corners and again for its planted fault, `ptat_late_fref`) cost about 50 CPU-minutes, the
 model's block decks 10 and the logic and flow about 8. The two runs of the same
-benches differ by 30 CPU-minutes, which we put down to how busy the eight cores were. That is
+benches differ by 30 CPU-minutes with the same figures; the cause was not measured. That is
 still about twice the budget of 100 CPU-minutes. On 2 cores it would take 95 to 110 minutes if
 the work spread evenly, near the 120 minutes that CI allows. The dropout deck starts last and runs nearly
 alone at the end. It stays open in `signoff/pending`.
