@@ -8,14 +8,12 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from loop_run import loop_waves
-from hoiru import benches
+from trim import TEMPERATURES, trim_codes
 from hoiru.frequency import worst
 from hoiru.model_params import model_parameters
 from hoiru.trim import temperature_errors
 from hoiru.waves import MeasurementError
 
-TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
 CODE_LINE = re.compile(r"^code_(\d+)c = (\S+)$")
 
 
@@ -71,19 +69,14 @@ def main():
 
     # The transistor loops are the trim's decks at this corner, so they run once for both.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        loops = pool.submit(loop_waves, {f"model_loop_{temp_c:g}C": {"temp_c": temp_c} for temp_c in TEMPERATURES})
+        loops = pool.submit(trim_codes, "model_loop", fref, vref, vdd)
         notes = []
         parameters = model_parameters(work, notes=notes)
         for note in notes:
             print(note)
         model = model_codes(work, parameters)
-        waves = loops.result()
+        transistors = loops.result()
 
-    transistors = {}
-    for temp_c in TEMPERATURES:
-        figures = benches.loop_figures(waves[f"model_loop_{temp_c:g}C"], fref, vref, vdd,
-                                       benches.LOOP_RELEASE, benches.LOOP_HELD)
-        transistors[temp_c] = figures["code"]
     differences, worst_difference = agreement(model, transistors)
     for temp_c in TEMPERATURES:
         print(f"code_model_{temp_c:g}c = {model[temp_c]:.2f}")

@@ -12,18 +12,21 @@ from hoiru.waves import MeasurementError
 TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
 
 
+def trim_codes(prefix, fref, vref, vdd):
+    """Code at each temperature of TEMPERATURES, from the loop decks run once for all benches,
+    side by side with one ngspice thread each. Their copies are named PREFIX_<T>C."""
+    waves = loop_waves({f"{prefix}_{temp_c:g}C": {"temp_c": temp_c} for temp_c in TEMPERATURES})
+    return {temp_c: benches.loop_figures(waves[f"{prefix}_{temp_c:g}C"], fref, vref, vdd,
+                                         benches.LOOP_RELEASE, benches.LOOP_HELD)["code"]
+            for temp_c in TEMPERATURES}
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = float(os.environ["SIGNOFF_FREF"])
     vref = float(os.environ["SIGNOFF_VREF"])
-
-    # The four temperatures run side by side, one ngspice thread each.
-    waves = loop_waves({f"trim_{temp_c:g}C": {"temp_c": temp_c} for temp_c in TEMPERATURES})
-
-    codes = {}
+    codes = trim_codes("trim", fref, vref, vdd)
     for temp_c in TEMPERATURES:
-        wave = waves[f"trim_{temp_c:g}C"]
-        codes[temp_c] = benches.loop_figures(wave, fref, vref, vdd, benches.LOOP_RELEASE, benches.LOOP_HELD)["code"]
         print(f"code_{temp_c:g}c = {codes[temp_c]:.2f}")
     for temp_c, error in benches.trim_errors(codes).items():
         print(f"temp_error_c = {error:.4f}")

@@ -203,6 +203,15 @@ def _finish(folder, notes, error):
     os.replace(path + ".new", path)
 
 
+def _run_in(folders, texts):
+    """Write each folder's deck as deck.sp, run them side by side and keep each outcome."""
+    for folder in folders:
+        with open(os.path.join(folder, "deck.sp"), "w") as out:
+            out.write(texts[folder])
+    for (folder, _), (notes, error) in _run([(folder, "deck") for folder in folders]).items():
+        _finish(folder, notes, error)
+
+
 def run_shared(work, decks):
     """Run each deck of decks ({name: text}) once for all benches of a signoff run, with the
     reruns of run_decks, and put a copy of its deck, logs and record into work as NAME.sp,
@@ -218,7 +227,7 @@ def run_shared(work, decks):
     # Run what no other bench has run or is running. A bench holds a folder's lock while it runs
     # that deck, and waits for another's lock only when it holds none, so no two wait on each other.
     locks, mine, waiting = {}, [], []
-    for folder, deck in texts.items():
+    for folder in texts:
         os.makedirs(folder, exist_ok=True)
         locks[folder] = open(folder + ".lock", "w")
         try:
@@ -227,14 +236,11 @@ def run_shared(work, decks):
             waiting.append(folder)
             continue
         if _finished(folder) is None:
-            with open(os.path.join(folder, "deck.sp"), "w") as out:
-                out.write(deck)
             mine.append(folder)
         else:
             fcntl.flock(locks[folder], fcntl.LOCK_UN)
     try:
-        for (folder, _), (notes, error) in _run([(folder, "deck") for folder in mine]).items():
-            _finish(folder, notes, error)
+        _run_in(mine, texts)
     finally:
         for folder in mine:
             fcntl.flock(locks[folder], fcntl.LOCK_UN)
@@ -245,10 +251,7 @@ def run_shared(work, decks):
         fcntl.flock(locks[folder], fcntl.LOCK_EX)
         try:
             if _finished(folder) is None:
-                with open(os.path.join(folder, "deck.sp"), "w") as out:
-                    out.write(texts[folder])
-                notes, error = _run([(folder, "deck")])[folder, "deck"]
-                _finish(folder, notes, error)
+                _run_in([folder], texts)
         finally:
             fcntl.flock(locks[folder], fcntl.LOCK_UN)
     for lock in locks.values():
@@ -266,8 +269,11 @@ def run_shared(work, decks):
             continue
         # The record carries the name given by the bench that ran the deck.
         ran = os.path.join(folder, "deck.sp")
-        record = os.path.join(folder, _record(open(ran).read())) if os.path.isfile(ran) else ran
-        if not os.path.isfile(record) or record == ran:
+        if not os.path.isfile(ran):
+            errors.append(f"{name}: no deck.sp in {folder}")
+            continue
+        record = os.path.join(folder, _record(open(ran).read()))
+        if not os.path.isfile(record):
             errors.append(f"{name}: ngspice wrote no {os.path.basename(record)} in {folder}")
             continue
         _link(record, os.path.join(work, name + ".txt"))
