@@ -8,8 +8,10 @@ JOBS ?= $(shell nproc)
 all: loop
 
 # LOOP AT TYPICAL
+# Prints the code and the temperature read with the gain trimmed at 27 C in the same run, at 0,
+# 27, 55 and 85 C, with every other figure of the loop bench.
 loop: layout
-	signoff sim signoff/hoiru.toml loop --corner $(CORNER) --at temp=27
+	signoff sim signoff/hoiru.toml loop --corner $(CORNER)
 
 # PYTHON PACKAGES
 deps:
@@ -23,6 +25,12 @@ export KLAYOUT_PATH
 layout: deps
 	$(PYTHON) layout/ptat_core.py
 	klayout -zz -r layout/render.py -rd gds=build/gds/ptat_core.gds -rd png=doc/ptat_core_layout.png
+
+# ANTENNA
+# signoff does not check antennas, so the kit's deck runs on every drawn cell.
+.PHONY: antenna
+antenna: layout
+	$(PYTHON) layout/antenna.py build/gds/ptat_core.gds
 
 # DEVICE TABLES
 tables: deps
@@ -42,7 +50,7 @@ signoff: layout
 	cat signoff/pending; \
 	exit $$status
 
-test: tables pytest signoff
+test: tables pytest antenna signoff
 
 # CROSSINGS
 # Outside CI and make test. The document is written even when rows are missed, and the target

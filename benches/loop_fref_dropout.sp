@@ -22,9 +22,7 @@ Cload fptat 0 10f
 
 * The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
 * ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
-* stops all the same runs again with other caps (hoiru/ngspice.py). The edge steps of the core
-* decks are left out, because each of their breakpoints cuts the next step to 0.1 ns, which
-* made these decks one and a half times slower.
+* stops all the same runs again with other caps (hoiru/ngspice.py).
 .control
 save v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)
 tran 10n 276u 0 1n

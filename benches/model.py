@@ -1,16 +1,13 @@
-#!/usr/bin/env python3
 import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from trim import TEMPERATURES, trim_codes
 from hoiru.frequency import worst
-from hoiru.model_params import model_parameters
+from hoiru.model_params import TEMPERATURES
 from hoiru.trim import temperature_errors
 from hoiru.waves import MeasurementError
 
@@ -59,35 +56,3 @@ def model_codes(work, parameters):
     if run.returncode:
         raise MeasurementError("vvp failed, see model.log")
     return read_codes(run.stdout)
-
-
-def main():
-    work = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    fref = float(os.environ["SIGNOFF_FREF"])
-    vref = float(os.environ["SIGNOFF_VREF"])
-
-    # The transistor loops are the trim's decks at this corner, so they run once for both.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        loops = pool.submit(trim_codes, "model_loop", fref, vref, vdd)
-        notes = []
-        parameters = model_parameters(work, notes=notes)
-        for note in notes:
-            print(note)
-        model = model_codes(work, parameters)
-        transistors = loops.result()
-
-    differences, worst_difference = agreement(model, transistors)
-    for temp_c in TEMPERATURES:
-        print(f"code_model_{temp_c:g}c = {model[temp_c]:.2f}")
-        print(f"code_transistors_{temp_c:g}c = {transistors[temp_c]:.2f}")
-        print(f"difference_{temp_c:g}c = {differences[temp_c]:.4f}")
-    print(f"agreement_c = {worst_difference:.4f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, OSError) as error:
-        print(f"no figure: {error}")
-        sys.exit(1)

@@ -241,11 +241,9 @@ def ring_figures(data, vref, vdd):
 
 def write_deck(work, name, body, params, temp_c=None):
     deck = ngspice.compose(os.path.join(ROOT, "benches", body), ROOT, temp_c=temp_c,
-                           data_file=name + ".txt").splitlines()
-    if params:
-        deck.insert(1, ".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
+                           data_file=name + ".txt", params=params)
     with open(os.path.join(work, name + ".sp"), "w") as out:
-        out.write("\n".join(deck) + "\n")
+        out.write(deck)
 
 
 def run(work, names, jobs, notes):

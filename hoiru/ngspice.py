@@ -1,18 +1,14 @@
-import fcntl
-import hashlib
-import json
 import os
 import re
-import shutil
 import subprocess
 
 from hoiru.waves import MeasurementError
 
 # A step that lands on a fast edge can turn every PSP device's operating point into NaN, and each
 # retry ngspice makes starts from it, so the run stops on a step that is too small. The same deck
-# with another step cap takes other time points past that edge (doc/failures.rst). Half the cap
-# comes first, and then one and a half times, because a deck can stop at both 1 and 0.5 ns.
-RERUN_CAPS = (0.5, 1.5)
+# with another step cap takes other time points past that edge (doc/failures.rst). A cap 10 %
+# smaller or larger is enough and costs about the same, and half the cap comes last.
+RERUN_CAPS = (0.9, 1.1, 0.5)
 TIMESTEP_STOP = re.compile(r"Timestep too small; time = (\S+),")
 TRAN = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 SUPPLY = re.compile(r"\.param vdd\s*=", re.IGNORECASE)
@@ -51,17 +47,20 @@ def with_step_cap(deck, cap_s):
     return TRAN.sub(lambda match: f"{match.group(1)}{cap_s * 1e9:g}n{match.group(3)}", deck)
 
 
-def compose(body_path, root, title=None, temp_c=None, data_file=None, vdd=None):
+def compose(body_path, root, title=None, temp_c=None, data_file=None, vdd=None, params=None):
     """A deck of the corner's header, its netlist and a bench body, with the project's paths made
     absolute. The header's temperature and supply lines go last, so two decks of the same circuit
     at the same setting read alike. title replaces the body's title line, temp_c the header's
-    temperature, vdd its supply parameter, and data_file the body's wrdata file."""
+    temperature, vdd its supply parameter, data_file the body's wrdata file, and params
+    ({name: value}) adds a .param line after the header."""
     header = open(os.environ["SIGNOFF_HEADER"]).read().splitlines()
     temps = [line for line in header if line.lower().startswith(".temp")]
     supplies = [line for line in header if SUPPLY.match(line)]
     header = [line for line in header if line not in temps and line not in supplies]
     header += [f".temp {temp_c:g}"] if temp_c is not None else temps
     header += [f".param vdd={vdd:g}"] if vdd is not None else supplies
+    if params:
+        header.append(".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()))
     body = open(body_path).read().splitlines()
     title = title or body[0]
     body = body[1:]
@@ -134,149 +133,30 @@ def run_decks(work, names):
     return notes
 
 
-# SHARED DECKS
-# Several benches run the same loop deck at the same corner, temperature and supply (the trim at
-# 27 C, the supply bench at its nominal supply, the loop and wake-up benches, the model bench).
-# Within one signoff run each such deck runs once, in a folder named by what it simulates, and
-# every bench that needs it takes a copy of its record.
-
-def deck_key(deck):
-    """A name for what a deck simulates: its lines without the title, comments and the names of
-    its records, with each file it includes read in place of its path."""
-    digest = hashlib.sha256()
-    for line in _statements(deck.splitlines()[1:]):
-        line = re.sub(r"^(wrdata\s+)\S+", r"\1-", line, flags=re.IGNORECASE)
-        include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        digest.update((".include" if include else line).encode() + b"\n")
-        if include:
-            try:
-                text = open(include.group(1)).read()
-            except (OSError, UnicodeDecodeError) as error:
-                raise MeasurementError(f"the deck includes {include.group(1)}, which cannot be read") from error
-            for statement in _statements(text.splitlines()):
-                digest.update(statement.encode() + b"\n")
-    return digest.hexdigest()[:20]
-
-
-def _statements(lines):
-    """The lines that ngspice reads, without blank lines and comment lines (the netlist that
-    signoff writes for each bench names the bench in its first comment)."""
-    return [line.strip() for line in lines if line.strip() and not line.strip().startswith("*")]
-
-
-def shared_root(work):
-    """Under signoff, the folder beside its bench folders, which signoff empties at the start of
-    each run; elsewhere, a folder inside work."""
-    if os.environ.get("SIGNOFF_DIR"):
-        bench_folders = os.path.dirname(os.path.dirname(os.path.abspath(os.environ["SIGNOFF_DIR"])))
-        return os.path.join(bench_folders, "shared_decks")
-    return os.path.join(os.path.abspath(work), "shared_decks")
-
-
-def _record(deck):
-    files = re.findall(r"^\s*wrdata\s+(\S+)", deck, re.IGNORECASE | re.MULTILINE)
-    if len(files) != 1:
-        raise MeasurementError(f"the deck writes {len(files)} records, not one")
-    return files[0]
-
-
-def _link(source, target):
-    if os.path.exists(target):
-        os.remove(target)
-    try:
-        os.link(source, target)
-    except OSError:
-        shutil.copyfile(source, target)
-
-
-def _finished(folder):
-    path = os.path.join(folder, "outcome.json")
-    if not os.path.isfile(path):
-        return None
-    return json.load(open(path))
-
-
-def _finish(folder, notes, error):
-    path = os.path.join(folder, "outcome.json")
-    with open(path + ".new", "w") as out:
-        json.dump({"notes": notes, "error": error}, out)
-    os.replace(path + ".new", path)
-
-
-def _run_in(folders, texts):
-    """Write each folder's deck as deck.sp, run them side by side and keep each outcome."""
-    for folder in folders:
-        with open(os.path.join(folder, "deck.sp"), "w") as out:
-            out.write(texts[folder])
-    for (folder, _), (notes, error) in _run([(folder, "deck") for folder in folders]).items():
-        _finish(folder, notes, error)
-
-
-def run_shared(work, decks):
-    """Run each deck of decks ({name: text}) once for all benches of a signoff run, with the
-    reruns of run_decks, and put a copy of its deck, logs and record into work as NAME.sp,
-    NAME.log, NAME.stop*.log and NAME.txt. Returns a line for each rerun, and raises
-    MeasurementError when a deck has no record."""
-    root = shared_root(work)
-    os.makedirs(root, exist_ok=True)
-    folders = {name: os.path.join(root, deck_key(deck)) for name, deck in decks.items()}
-    texts = {folders[name]: deck for name, deck in decks.items()}
-    for deck in decks.values():
-        _record(deck)
-
-    # Run what no other bench has run or is running. A bench holds a folder's lock while it runs
-    # that deck, and waits for another's lock only when it holds none, so no two wait on each other.
-    locks, mine, waiting = {}, [], []
-    for folder in texts:
-        os.makedirs(folder, exist_ok=True)
-        locks[folder] = open(folder + ".lock", "w")
-        try:
-            fcntl.flock(locks[folder], fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            waiting.append(folder)
-            continue
-        if _finished(folder) is None:
-            mine.append(folder)
-        else:
-            fcntl.flock(locks[folder], fcntl.LOCK_UN)
-    try:
-        _run_in(mine, texts)
-    finally:
-        for folder in mine:
-            fcntl.flock(locks[folder], fcntl.LOCK_UN)
-
-    # A bench that held a lock and ended without an outcome (stopped by its time limit) leaves
-    # the deck to the next one that needs it.
-    for folder in waiting:
-        fcntl.flock(locks[folder], fcntl.LOCK_EX)
-        try:
-            if _finished(folder) is None:
-                _run_in([folder], texts)
-        finally:
-            fcntl.flock(locks[folder], fcntl.LOCK_UN)
-    for lock in locks.values():
-        lock.close()
-
-    notes, errors = [], []
-    for name, folder in folders.items():
-        outcome = _finished(folder)
-        notes += [f"{name}: {note}" for note in outcome["notes"]]
-        for file in os.listdir(folder):
-            if file.startswith("deck.") and file.endswith((".sp", ".log")):
-                _link(os.path.join(folder, file), os.path.join(work, name + file[len("deck"):]))
-        if outcome["error"] is not None:
-            errors.append(f"{name}: {outcome['error']} in {folder}")
-            continue
-        # The record carries the name given by the bench that ran the deck.
-        ran = os.path.join(folder, "deck.sp")
-        if not os.path.isfile(ran):
-            errors.append(f"{name}: no deck.sp in {folder}")
-            continue
-        record = os.path.join(folder, _record(open(ran).read()))
-        if not os.path.isfile(record):
-            errors.append(f"{name}: ngspice wrote no {os.path.basename(record)} in {folder}")
-            continue
-        _link(record, os.path.join(work, name + ".txt"))
-    if errors:
-        raise MeasurementError("; ".join(errors))
-    return notes
+def equal_caps(work, names):
+    """After run_decks: run again, at the smallest step cap that any of names ended with, each of
+    them that ended with a larger one, until all ended with the same cap. The cap's own error is
+    a few hundredths of a % of fPTAT, so decks that are compared with each other must share it.
+    Each replaced log is kept as NAME.capK.log. Returns a line for each rerun."""
+    notes = []
+    for round_ in range(1, len(RERUN_CAPS) + 2):
+        caps = {}
+        for name in names:
+            path = os.path.join(work, name + ".sp")
+            if not os.path.isfile(path):
+                raise MeasurementError(f"{path}: no such deck")
+            caps[name] = step_cap(open(path).read())
+        smallest = min(caps.values())
+        behind = [name for name in names if caps[name] != smallest]
+        if not behind:
+            return notes
+        for name in behind:
+            path = os.path.join(work, name + ".sp")
+            os.replace(os.path.join(work, name + ".log"), os.path.join(work, f"{name}.cap{round_}.log"))
+            with open(path) as deck:
+                text = with_step_cap(deck.read(), smallest)
+            with open(path, "w") as out:
+                out.write(text)
+            notes.append(f"{name}: run again with a {smallest * 1e9:g} ns step cap, as the decks it is compared with")
+        notes += run_decks(work, behind)
+    raise MeasurementError(f"{', '.join(names)} did not end with one step cap")

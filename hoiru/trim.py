@@ -5,10 +5,6 @@ from hoiru.waves import MeasurementError
 
 ZERO_CELSIUS = 273.15  # K
 
-# Typical one-point trim, from the trim bench at tt_1p20V_27C (code 1911.53 at 27 C). Only the
-# loop bench uses it, to print a temperature beside the code.
-TYPICAL_CODE_27C = 1911.53
-
 
 def one_point_gain(code_27, temp_c=27.0):
     _check_code(code_27, temp_c)
@@ -39,9 +35,3 @@ def _check_code(code, temp_c):
         raise MeasurementError(f"code at {temp_c} C is not a number: {code!r}")
     if not (math.isfinite(code) and code > 0):
         raise MeasurementError(f"code at {temp_c} C is {code}, it must be positive and finite")
-
-
-def typical_temperature(code):
-    """Temperature in C that the typical one-point trim reads from a code."""
-    _check_code(code, 27.0)
-    return one_point_gain(TYPICAL_CODE_27C) * code - ZERO_CELSIUS

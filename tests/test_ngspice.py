@@ -1,9 +1,7 @@
-import fcntl
 import os
 import stat
 import sys
 import textwrap
-import threading
 
 import pytest
 
@@ -153,21 +151,22 @@ def test_clean_run_is_not_repeated(fake_ngspice):
     assert not (fake_ngspice / "loop.stop.log").exists()
 
 
-def test_stop_runs_again_with_half_the_cap(fake_ngspice):
+def test_stop_runs_again_with_a_smaller_cap(fake_ngspice):
     write_deck(fake_ngspice, "loop", "* stop_caps 1n\n")
     notes = ngspice.run_decks(str(fake_ngspice), ["loop"])
-    assert notes == ["loop: step too small at 38.79 us, run again with a 0.5 ns step cap"]
-    assert "tran 10n 108u 0 0.5n" in (fake_ngspice / "loop.sp").read_text()
+    assert notes == ["loop: step too small at 38.79 us, run again with a 0.9 ns step cap"]
+    assert "tran 10n 108u 0 0.9n" in (fake_ngspice / "loop.sp").read_text()
     assert "Timestep too small" in (fake_ngspice / "loop.stop1.log").read_text()
     assert "Data Rows" in (fake_ngspice / "loop.log").read_text()
 
 
-def test_second_stop_runs_with_the_larger_cap(fake_ngspice):
-    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.5n\n")
+def test_later_stops_run_with_the_larger_and_then_half_the_cap(fake_ngspice):
+    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.9n 1.1n\n")
     notes = ngspice.run_decks(str(fake_ngspice), ["loop"])
-    assert [note.split("with a ")[1] for note in notes] == ["0.5 ns step cap", "1.5 ns step cap"]
-    assert "tran 10n 108u 0 1.5n" in (fake_ngspice / "loop.sp").read_text()
-    assert (fake_ngspice / "loop.stop2.log").exists()
+    assert [note.split("with a ")[1] for note in notes] == ["0.9 ns step cap", "1.1 ns step cap",
+                                                          "0.5 ns step cap"]
+    assert "tran 10n 108u 0 0.5n" in (fake_ngspice / "loop.sp").read_text()
+    assert (fake_ngspice / "loop.stop3.log").exists()
 
 
 def test_only_the_stopped_deck_runs_again(fake_ngspice):
@@ -179,7 +178,7 @@ def test_only_the_stopped_deck_runs_again(fake_ngspice):
 
 
 def test_stop_at_every_cap_gives_no_record(fake_ngspice):
-    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.5n 1.5n\n")
+    write_deck(fake_ngspice, "loop", "* stop_caps 1n 0.9n 1.1n 0.5n\n")
     with pytest.raises(MeasurementError, match="stopped on loop.sp at every step cap"):
         ngspice.run_decks(str(fake_ngspice), ["loop"])
 
@@ -196,131 +195,45 @@ def test_missing_deck_fails(fake_ngspice):
         ngspice.run_decks(str(fake_ngspice), ["absent"])
 
 
-# SHARED DECKS
-
-COUNTING = textwrap.dedent("""\
-    #!{python}
-    import os, sys
-    with open(os.path.join(os.path.dirname(sys.argv[0]), "runs.log"), "a") as runs:
-        runs.write(os.getcwd() + "\\n")
-    deck = open(sys.argv[2]).read()
-    if "* missing_model" in deck:
-        print("Error: unknown model sg13_lv_nmos")
-        sys.exit(1)
-    open("loop.txt", "w").write("time v(fptat)\\n0 0\\n")
-    print("No. of Data Rows : 2")
-    """)
+def test_compose_adds_parameters_after_the_header(corner):
+    lines = ngspice.compose(str(corner), "/project", params={"icore": 1.07e-7, "fptat": 474600.0}).splitlines()
+    assert lines[5] == ".param icore=1.07e-07 fptat=474600"
+    assert lines[6] == ".include /run/cells.spice"
 
 
-@pytest.fixture
-def spec_folder(tmp_path, monkeypatch):
-    """Two bench folders laid out as signoff lays them, a counting ngspice, and a project file."""
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    program = tools / "ngspice"
-    program.write_text(COUNTING.format(python=sys.executable))
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    spec = tmp_path / "spec"
-    for bench in ("trim", "supply"):
-        (spec / bench / "tt_1p20V_27C").mkdir(parents=True)
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* cells\nR1 a b 1k\n")
-    return spec, tools / "runs.log", cells
+# DECKS THAT ARE COMPARED
+
+def test_compared_decks_end_with_the_smallest_cap(fake_ngspice):
+    write_deck(fake_ngspice, "low")
+    write_deck(fake_ngspice, "nominal", "* stop_caps 1n\n")
+    write_deck(fake_ngspice, "high")
+    ngspice.run_decks(str(fake_ngspice), ["low", "nominal", "high"])
+    notes = ngspice.equal_caps(str(fake_ngspice), ["low", "nominal", "high"])
+    assert [note.split(":")[0] for note in notes] == ["low", "high"]
+    for name in ("low", "nominal", "high"):
+        assert "tran 10n 108u 0 0.9n" in (fake_ngspice / f"{name}.sp").read_text()
+    assert (fake_ngspice / "low.cap1.log").exists() and not (fake_ngspice / "nominal.cap1.log").exists()
 
 
-def bench_deck(cells, record="loop.txt", title="Hoiru loop", extra=""):
-    return DECK.replace("Hoiru loop from power-down release", title).replace(
-        ".include spice/hoiru_analog.spice", f".include {cells}").replace(
-        "wrdata loop.txt", f"wrdata {record}").replace(".control", extra + ".control")
+def test_equal_caps_leave_the_decks_alone(fake_ngspice):
+    for name in ("low", "high"):
+        write_deck(fake_ngspice, name)
+    ngspice.run_decks(str(fake_ngspice), ["low", "high"])
+    assert ngspice.equal_caps(str(fake_ngspice), ["low", "high"]) == []
+    assert not (fake_ngspice / "low.cap1.log").exists()
 
 
-def in_bench(monkeypatch, spec, bench):
-    folder = spec / bench / "tt_1p20V_27C"
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    return folder
+def test_a_stop_at_the_common_cap_moves_every_deck_again(fake_ngspice):
+    write_deck(fake_ngspice, "low", "* stop_caps 0.9n\n")
+    write_deck(fake_ngspice, "high", "* stop_caps 1n\n")
+    ngspice.run_decks(str(fake_ngspice), ["low", "high"])
+    ngspice.equal_caps(str(fake_ngspice), ["low", "high"])
+    # low stopped at 0.9 ns and ended at 0.81 ns, so high follows it there
+    for name in ("low", "high"):
+        assert "tran 10n 108u 0 0.81n" in (fake_ngspice / f"{name}.sp").read_text()
 
 
-def runs(log):
-    return log.read_text().splitlines() if log.exists() else []
-
-
-def test_same_deck_runs_once_for_two_benches(spec_folder, monkeypatch):
-    spec, log, cells = spec_folder
-    trim = in_bench(monkeypatch, spec, "trim")
-    assert ngspice.run_shared(str(trim), {"trim_27C": bench_deck(cells, title="Trim at 27 C")}) == []
-    supply = in_bench(monkeypatch, spec, "supply")
-    ngspice.run_shared(str(supply), {"supply_nom": bench_deck(cells, "supply.txt", "Supply")})
-    assert len(runs(log)) == 1
-    assert os.path.dirname(runs(log)[0]) == str(spec / "shared_decks")
-    assert (trim / "trim_27C.txt").read_text() == (supply / "supply_nom.txt").read_text()
-    assert (supply / "supply_nom.log").exists() and (supply / "supply_nom.sp").exists()
-
-
-def test_other_circuit_runs_again(spec_folder, monkeypatch):
-    spec, log, cells = spec_folder
-    trim = in_bench(monkeypatch, spec, "trim")
-    ngspice.run_shared(str(trim), {"trim_27C": bench_deck(cells)})
-    cells.write_text("* the cells of another bench\nR1 a b 1k\n")
-    ngspice.run_shared(str(trim), {"trim_27C": bench_deck(cells)})
-    cells.write_text("* cells\nR1 a b 2k\n")
-    ngspice.run_shared(str(trim), {"trim_27C": bench_deck(cells)})
-    ngspice.run_shared(str(trim), {"trim_27C": bench_deck(cells).replace("Vdd vdd 0", "Vdd vdd 0 1.08 $")})
-    assert len(runs(log)) == 3
-
-
-def test_side_by_side_decks_each_get_their_record(spec_folder, monkeypatch):
-    spec, log, cells = spec_folder
-    trim = in_bench(monkeypatch, spec, "trim")
-    decks = {"trim_0C": bench_deck(cells).replace(".control", ".temp 0\n.control"),
-             "trim_85C": bench_deck(cells).replace(".control", ".temp 85\n.control")}
-    ngspice.run_shared(str(trim), decks)
-    assert len(runs(log)) == 2
-    assert ".temp 85" in (trim / "trim_85C.sp").read_text()
-    assert (trim / "trim_0C.txt").exists() and (trim / "trim_85C.txt").exists()
-
-
-def test_failed_deck_fails_every_bench_without_a_second_run(spec_folder, monkeypatch):
-    spec, log, cells = spec_folder
-    deck = bench_deck(cells, extra="* missing_model\n")
-    for bench in ("trim", "supply"):
-        with pytest.raises(MeasurementError, match="ngspice failed"):
-            ngspice.run_shared(str(in_bench(monkeypatch, spec, bench)), {bench: deck})
-    assert len(runs(log)) == 1
-
-
-def test_deck_with_two_records_fails(spec_folder, monkeypatch):
-    spec, log, cells = spec_folder
-    deck = bench_deck(cells).replace(".endc", "wrdata other.txt v(fptat)\n.endc")
-    with pytest.raises(MeasurementError, match="2 records"):
-        ngspice.run_shared(str(in_bench(monkeypatch, spec, "trim")), {"trim_27C": deck})
-    assert runs(log) == []
-
-
-def test_missing_include_fails(spec_folder, monkeypatch):
-    spec, log, cells = spec_folder
-    deck = bench_deck(cells.with_name("absent.spice"))
-    with pytest.raises(MeasurementError, match="cannot be read"):
-        ngspice.run_shared(str(in_bench(monkeypatch, spec, "trim")), {"trim_27C": deck})
-
-
-def test_bench_waits_for_the_deck_another_runs(spec_folder, monkeypatch):
-    spec, log, cells = spec_folder
-    deck = bench_deck(cells)
-    folder = spec / "shared_decks" / ngspice.deck_key(deck)
-    folder.mkdir(parents=True)
-    with open(str(folder) + ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        result = {}
-        waiter = threading.Thread(target=lambda: result.update(
-            notes=ngspice.run_shared(str(in_bench(monkeypatch, spec, "supply")), {"supply_nom": deck})))
-        waiter.start()
-        (folder / "deck.sp").write_text(deck)
-        (folder / "loop.txt").write_text("time v(fptat)\n0 1\n")
-        (folder / "deck.log").write_text("No. of Data Rows : 2\n")
-        (folder / "outcome.json").write_text('{"notes": ["step too small at 1.00 us, run again with a 0.5 ns step cap"], "error": null}')
-        fcntl.flock(lock, fcntl.LOCK_UN)
-        waiter.join()
-    assert runs(log) == []
-    assert result["notes"] == ["supply_nom: step too small at 1.00 us, run again with a 0.5 ns step cap"]
-    assert (spec / "supply" / "tt_1p20V_27C" / "supply_nom.txt").read_text().endswith("0 1\n")
+def test_compared_deck_without_a_run_fails(fake_ngspice):
+    write_deck(fake_ngspice, "low")
+    with pytest.raises(MeasurementError, match="no such deck"):
+        ngspice.equal_caps(str(fake_ngspice), ["low", "absent"])

@@ -87,11 +87,3 @@ def test_worst_error_refuses_empty_and_nan():
         worst_error({})
     with pytest.raises(MeasurementError, match="NaN"):
         worst_error({0.0: 1.0, 85.0: math.nan})
-
-
-def test_typical_temperature_reads_27_at_the_trim_code():
-    from hoiru.trim import TYPICAL_CODE_27C, typical_temperature
-
-    assert typical_temperature(TYPICAL_CODE_27C) == pytest.approx(27.0, abs=1e-9)
-    # a PTAT code 10 % higher reads 10 % more kelvin
-    assert typical_temperature(1.1 * TYPICAL_CODE_27C) == pytest.approx(1.1 * 300.15 - 273.15, abs=1e-9)

@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
+sys.path.insert(0, ROOT)
+
+import model
+from hoiru import benches, ngspice, read_wrdata
+from hoiru.model_params import model_parameters
+from hoiru.trim import ZERO_CELSIUS, one_point_gain, temperature_errors
+from hoiru.waves import MeasurementError
+
+TRIM_TEMPERATURES = (0.0, 27.0, 55.0, 85.0)
+TRIM_TEMPERATURE = 27.0
+NOMINAL_VDD = 1.2
+SUPPLIES = (1.08, 1.2, 1.32)
+MODEL_CORNER = "tt_1p20V_27C"
+
+
+def deck_settings(temp_c, vdd):
+    """(temperature, supply) of every deck that the rows need at a corner, each once, the
+    corner's own first."""
+    wanted = [(temp_c, vdd)]
+    wanted += [(temp, NOMINAL_VDD) for temp in TRIM_TEMPERATURES]
+    wanted += [(TRIM_TEMPERATURE, supply) for supply in SUPPLIES]
+    wanted += [(85.0, vdd)]
+    return list(dict.fromkeys((float(temp), round(supply, 6)) for temp, supply in wanted))
+
+
+def deck_name(temp_c, vdd):
+    return f"loop_{temp_c:g}c_{round(vdd * 1000)}mv"
+
+
+def write_decks(work, settings):
+    names = []
+    for temp_c, vdd in settings:
+        name = deck_name(temp_c, vdd)
+        deck = ngspice.compose(os.path.join(BENCHES, "loop.sp"), ROOT, temp_c=temp_c,
+                               data_file=name + ".txt", vdd=vdd)
+        with open(os.path.join(work, name + ".sp"), "w") as out:
+            out.write(deck)
+        names.append(name)
+    return names
+
+
+def deck_figures(data, fref, vref, vdd):
+    """Settled code, power and lock state, and the wake-up time from the release."""
+    release, held = benches.LOOP_RELEASE, benches.LOOP_HELD
+    figures = benches.loop_figures(data, fref, vref, vdd, release, held)
+    figures.update(benches.wakeup_figures(data, fref, vref, vdd, release, held))
+    return figures
+
+
+def row_figures(figures, corner_temp, corner_vdd):
+    """The rows' figures from the figures of each deck, keyed by (temperature, supply)."""
+    codes = {temp: figures[temp, NOMINAL_VDD]["code"] for temp in TRIM_TEMPERATURES}
+    frequencies = {supply: figures[TRIM_TEMPERATURE, supply]["fptat_khz"] for supply in SUPPLIES}
+    return {
+        "codes": codes,
+        "errors": temperature_errors(codes, TRIM_TEMPERATURE),
+        "code_27c": codes[TRIM_TEMPERATURE],
+        "code_85c": figures[85.0, corner_vdd]["code"],
+        "wakeup_us": figures[corner_temp, corner_vdd]["wakeup_us"],
+        "active_uw": figures[TRIM_TEMPERATURE, NOMINAL_VDD]["active_uw"],
+        "frequencies": frequencies,
+        "sens_pct_per_v": benches.supply_sensitivity(frequencies, NOMINAL_VDD),
+    }
+
+
+def print_rows(rows):
+    gain = one_point_gain(rows["code_27c"], TRIM_TEMPERATURE)
+    for temp, code in rows["codes"].items():
+        print(f"code_{temp:g}c_1200mv = {code:.2f}")
+        print(f"temperature_{temp:g}c = {gain * code - ZERO_CELSIUS:.3f}")
+    for error in rows["errors"].values():
+        print(f"temp_error_c = {error:.4f}")
+    for supply, frequency in rows["frequencies"].items():
+        print(f"fptat_27c_{round(supply * 1000)}mv_khz = {frequency:.6g}")
+    for name in ("code_27c", "code_85c", "wakeup_us", "active_uw", "sens_pct_per_v"):
+        print(f"{name} = {rows[name]:.6g}")
+
+
+def main():
+    work = os.environ.get("SIGNOFF_DIR", ".")
+    corner = os.environ["SIGNOFF_CORNER"]
+    temp_c, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    fref, vref = float(os.environ["SIGNOFF_FREF"]), float(os.environ["SIGNOFF_VREF"])
+
+    settings = deck_settings(temp_c, vdd)
+    names = write_decks(work, settings)
+
+    # The model's block decks run beside the loop decks at typical.
+    notes = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(model_parameters, work, notes=notes) if corner == MODEL_CORNER else None
+        notes += ngspice.run_decks(work, names)
+        # The supply figure rests on differences of 0.1 to 0.3 % between three decks, and a
+        # change of step cap alone moved a deck's code by 0.06 %, so the three end with one cap.
+        notes += ngspice.equal_caps(work, [deck_name(TRIM_TEMPERATURE, supply) for supply in SUPPLIES])
+        parameters = blocks.result() if blocks else None
+    for note in notes:
+        print(note)
+
+    figures = {}
+    for setting, name in zip(settings, names):
+        data = read_wrdata(os.path.join(work, name + ".txt"))
+        figures[setting] = deck_figures(data, fref, vref, setting[1])
+    rows = row_figures(figures, temp_c, round(vdd, 6))
+    print_rows(rows)
+
+    if parameters is not None:
+        codes = model.model_codes(work, parameters)
+        differences, worst = model.agreement(codes, rows["codes"])
+        for temp in TRIM_TEMPERATURES:
+            print(f"code_model_{temp:g}c = {codes[temp]:.2f}")
+            print(f"model_difference_{temp:g}c = {differences[temp]:.4f}")
+        print(f"model_agreement_c = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"no figure: {error}")
+        sys.exit(1)
