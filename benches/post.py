@@ -5,12 +5,11 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from hoiru import benches, read_wrdata
-from hoiru.trim import typical_temperature
 from hoiru.waves import MeasurementError
 
 RELEASE = benches.LOOP_RELEASE
 RAMP_END = 100e-6       # ptat_start supply ramp
-CS2 = 22 * 80.0e-15     # 22 drawn cap_cmim units of 7 um x 7 um with their plate fringe
+CS2 = 23 * 74.62e-15 + 42.9e-15     # 23 units of 7 um x 7 um as modelled, and the extracted wiring of cs2
 PHASE_START = 1.5e-6    # nonoverlap gaps are read after the first cycle
 PHASES = {
     "ref": (("v(phr1)", "v(phr1b)"), ("v(phr2)", "v(phr2b)")),
@@ -34,15 +33,7 @@ def data(name):
 def main(bench):
     vdd, temp = setting("VDD"), setting("TEMP")
     fref, vref = setting("FREF"), setting("VREF")
-    if bench == "loop":
-        wave = data("loop.txt")
-        figures = benches.loop_figures(wave, fref, vref, vdd, RELEASE, benches.LOOP_HELD)
-        start = RELEASE + benches.LOOP_WINDOW_DELAY
-        figures.update(benches.packet_figures(wave, vref, vdd, start, start + 64 / fref))
-        figures["temperature_c"] = typical_temperature(figures["code"])
-    elif bench == "wakeup":
-        figures = benches.wakeup_figures(data("wakeup.txt"), fref, vref, vdd, RELEASE, benches.LOOP_HELD)
-    elif bench == "ptat_settle":
+    if bench == "ptat_settle":
         figures = benches.ptat_settle_figures(data("ptat.txt"), fref, temp, CS2, RELEASE)
     elif bench == "ptat_late_fref":
         figures = benches.ptat_late_figures(data("ptat.txt"), fref, vdd, temp, CS2, RELEASE)

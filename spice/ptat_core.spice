@@ -62,15 +62,18 @@ XP3e p3a vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XPC3 vbc2 vpg p3a vdd sg13_lv_pmos w=16u l=1u
 
 * SWITCHED-CAPACITOR RESISTOR
-* Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 22 units. On the schematic
-* 24 units put the code near 1930, but the drawn top plates add about 9 % to each unit through their
-* fringe to the bottom plates, so the drawn 22 give the code of 24. XSR and XSG are equal,
-* because each leaves half its channel charge on Cs2 with opposite effect on the charge drawn from
-* R, so their supply terms cancel. At 1 um XSR's resistance let Cs2 lag R by a supply-dependent
-* amount at the end of phr1 (0.7 %/V in the charge per cycle), at 4 um 0.3 %/V. On the drawn core
-* 8 um took the loop's supply sensitivity at ss from 2.33 to 1.97 %/V.
+* Thick-oxide switches leak three decades less than sg13_lv at 85 C. Cs2 is 23 units. With 22 the
+* loop read a code of 1817 at tt 27 C on the extraction, and the code follows Cs2. The model's unit
+* already holds its plate perimeter, so all that the drawn core adds to cs2 is wiring, about 43 fF
+* with the plates joined on TopMetal1 and the switches under the array. That wiring follows no cap
+* corner. Each switch leaves part of its channel and overlap charge on Cs2, a charge that grows with
+* the clock swing and so with the supply, and the two act on the charge drawn from R with opposite
+* signs. At 1 um XSR's resistance let Cs2 lag R by a supply-dependent amount at the end of phr1
+* (0.7 %/V in the charge per cycle), so XSR is 8 um. With XSG equal to it the core's Iptat rose
+* 2.6 %/V from 1.08 to 1.2 V at ss 27 C on the extraction; XSG at 6 um balances the two switches'
+* charges there (1.2 %/V and 0.1 %/V on the low and high steps, -0.4 and -1.4 %/V at 4 um).
 XSR cs2 phr1 r vss sg13_hv_nmos w=8u l=0.45u
-XSG cs2 phr2 vss vss sg13_hv_nmos w=8u l=0.45u
+XSG cs2 phr2 vss vss sg13_hv_nmos w=6u l=0.45u
 XCs2_1 cs2 vss cap_cmim w=7u l=7u
 XCs2_2 cs2 vss cap_cmim w=7u l=7u
 XCs2_3 cs2 vss cap_cmim w=7u l=7u
@@ -93,26 +96,29 @@ XCs2_19 cs2 vss cap_cmim w=7u l=7u
 XCs2_20 cs2 vss cap_cmim w=7u l=7u
 XCs2_21 cs2 vss cap_cmim w=7u l=7u
 XCs2_22 cs2 vss cap_cmim w=7u l=7u
+XCs2_23 cs2 vss cap_cmim w=7u l=7u
 
 * HOLD CAPACITOR
-* Cp is 60 units of the same array (4.5 pF), drawn here as six ten-unit plates of equal area. With
-* 110 units the core rang for 19 us at ss 0 C after release, with 60 units it settles in 15 us.
-XCp1 r vss cap_cmim w=22.14u l=22.14u
-XCp2 r vss cap_cmim w=22.14u l=22.14u
-XCp3 r vss cap_cmim w=22.14u l=22.14u
-XCp4 r vss cap_cmim w=22.14u l=22.14u
-XCp5 r vss cap_cmim w=22.14u l=22.14u
-XCp6 r vss cap_cmim w=22.14u l=22.14u
+* Cp is 40 units of the array (3.0 pF), drawn as six plates of equal area. After release the
+* injectors leave R near twice its final value, and R then relaxes through Cs2 with a time constant
+* near Cp/(fREF Cs2). With 60 units against the drawn Cs2 the core took 18 to 19 us to settle, and
+* with 110 units it rang for 29 us.
+XCp1 r vss cap_cmim w=18.1u l=18.1u
+XCp2 r vss cap_cmim w=18.1u l=18.1u
+XCp3 r vss cap_cmim w=18.1u l=18.1u
+XCp4 r vss cap_cmim w=18.1u l=18.1u
+XCp5 r vss cap_cmim w=18.1u l=18.1u
+XCp6 r vss cap_cmim w=18.1u l=18.1u
 
 * START-UP
 * While s is low the injectors lift a1, vbc2 and vbc. A one-unit copy of Iptat then charges s, which turns
-* them off with VSG = 0, so they draw nothing once the core runs. The unit on s keeps it low
-* against coupling during a slow supply ramp.
-XMS1 a1 s vddc vdd sg13_hv_pmos w=0.5u l=2u
-XMS2 vbc2 s vddc vdd sg13_hv_pmos w=0.5u l=2u    ; through MB2 lifts vbc too
+* them off with VSG = 0, so they draw nothing once the core runs. Cs keeps s low against coupling
+* during a slow supply ramp.
+XMS1 a1 s vddc vdd sg13_hv_pmos w=1u l=2u    ; lifts g harder, so M2 pulls vpg off the rail sooner
+XMS2 vbc2 s vddc vdd sg13_hv_pmos w=1u l=2u    ; through MB2 lifts vbc too
 XPS ps vpg vddc vdd sg13_lv_pmos w=1u l=10u
 XPCS s vpg ps vdd sg13_lv_pmos w=16u l=1u
-XCs s vss cap_cmim w=7u l=7u
+XCs s vss cap_cmim w=7u l=3.6u    ; half a unit: Iptat's last few percent wait for s to reach the rail
 
 * RE-ARM
 * With fref absent nothing drains R, so the core's own current floats R up from under 0.1 V to
