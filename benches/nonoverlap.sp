@@ -30,6 +30,11 @@ Cw_iptat_vco iptat_vco 0 5f
 Cw_ibias_int ibias_int 0 5f
 Cw_ibias_vco ibias_vco 0 5f
 
+* R is held at 0 V for the operating point and released at t = 0. With the clocks stopped R has only
+* leakage to ground, so at 85 C only the transient operating point converged, and at ff with wcs
+* caps it once ended on the PSP NaN.
+.ic v(xcore.r)=0
+
 * FPTAT PHASES INTO CS1 AND THE VCO HOLD
 * y and vctl are held at vref, where the loop keeps them.
 Xnptat vdd 0 pd clock php1 php1b php2 php2b nonoverlap

@@ -54,9 +54,12 @@ Cload fptat 0 10f
 Cw_php1b php1b 0 5f
 Cw_php2 php2 0 10f
 
+* The step is capped at 1 ns. Without the cap the run at ss 0 C 1.32 V stopped on the PSP NaN
+* 1.5 ns into the fref fall at 70.8 us, where the steps had grown to 0.7 ns and fref was about to
+* cross the trip point of both nonoverlap inputs.
 .control
 save v(fptat) v(vctl) v(xvco.hold) i(vmeas) i(vmeascs)
-tran 10n 131u
+tran 10n 131u 0 1n
 let iptat = i(vmeas)
 let ics1 = i(vmeascs)
 set wr_singlescale

@@ -49,11 +49,12 @@ without a limit is printed only.
 Run
 ---
 
-This file was written by ``make crossings`` from the run of 2026-12-24 03:03 UTC at commit
-b04595cca0e7 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
+This file was written by ``make crossings`` from the run of 2026-12-24 23:34 UTC at commit
+75f19948f5f6 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
 bench below at every crossing, and
 ``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited
-with status 1. Every figure is from the schematic.
+with status 0. signoff labels every figure as from the schematic, because each bench
+holds blocks that are not drawn; the PTAT core in them is its extraction.
 
 PTAT core with its nonoverlap (``ptat_settle``)
 -----------------------------------------------
@@ -69,46 +70,46 @@ PTAT core with its nonoverlap (``ptat_settle``)
      - vds_m2_vt (VT)
      - Verdict
    * - ss_1p08V_85C
-     - 19
-     - 142.4
-     - 1.129
-     - 12.12
-     - 9.59
+     - 13
+     - 139.5
+     - 1.133
+     - 12.05
+     - 9.517
      - met
    * - ff_1p32V_0C
-     - 17
-     - 90.13
-     - 1.111
-     - 11.03
-     - 8.416
+     - 14
+     - 86.43
+     - 1.112
+     - 10.92
+     - 8.304
      - met
    * - ff_1p08V_85C
-     - 19
-     - 117.5
-     - 1.113
-     - 11.43
-     - 9.044
+     - 13
+     - 113.4
+     - 1.114
+     - 11.32
+     - 8.934
      - met
    * - ss_1p32V_0C
-     - 18
-     - 108.6
-     - 1.123
-     - 11.46
-     - 8.736
+     - 14
+     - 105.9
+     - 1.126
+     - 11.38
+     - 8.658
      - met
    * - ff_wcs_1p08V_85C
-     - 18
-     - 142.3
-     - 1.127
-     - 12.05
-     - 9.654
+     - 14
+     - 139.3
+     - 1.13
+     - 11.98
+     - 9.581
      - met
    * - ss_bcs_1p32V_0C
-     - 20
-     - 89.88
-     - 1.111
-     - 10.88
-     - 8.184
+     - 16
+     - 86.41
+     - 1.113
+     - 10.77
+     - 8.072
      - met
 
 Integrator amplifier in the integrator's network (``integrator_ac``)
@@ -123,34 +124,34 @@ Integrator amplifier in the integrator's network (``integrator_ac``)
      - ugf_khz (kHz)
      - Verdict
    * - ss_1p08V_85C
-     - 90.8
-     - 49.79
-     - 913.4
+     - 87.74
+     - 49.18
+     - 1907
      - met
    * - ff_1p32V_0C
-     - 90.07
-     - 50.69
-     - 1240
+     - 86.18
+     - 49.92
+     - 2355
      - met
    * - ff_1p08V_85C
-     - 90.75
-     - 47.32
-     - 1138
+     - 87.11
+     - 43.68
+     - 2335
      - met
    * - ss_1p32V_0C
-     - 90.23
-     - 51.73
-     - 1039
+     - 87.11
+     - 51.49
+     - 1948
      - met
    * - ff_wcs_1p08V_85C
-     - 90.73
-     - 47.32
-     - 938.5
+     - 87.72
+     - 43.68
+     - 1935
      - met
    * - ss_bcs_1p32V_0C
-     - 90.15
-     - 51.73
-     - 1259
+     - 86.42
+     - 51.49
+     - 2350
      - met
 
 ftoi (``ftoi``)
@@ -198,22 +199,22 @@ Power-down current of the analog blocks (``pd``)
      - ipd_na (nA), at most 100
      - Verdict
    * - ss_1p08V_85C
-     - 2.657
+     - 1.533
      - met
    * - ff_1p32V_0C
-     - 0.7509
+     - 1.043
      - met
    * - ff_1p08V_85C
-     - 8.221
+     - 5.658
      - met
    * - ss_1p32V_0C
-     - 0.2665
+     - 0.2944
      - met
    * - ff_wcs_1p08V_85C
-     - 8.221
+     - 5.658
      - met
    * - ss_bcs_1p32V_0C
-     - 0.2664
+     - 0.2946
      - met
 
 Nonoverlap (``nonoverlap``)
@@ -229,41 +230,41 @@ Nonoverlap (``nonoverlap``)
      - ptat_gap_21_ns (ns), at least 0
      - Verdict
    * - ss_1p08V_85C
-     - none
-     - none
-     - none
-     - none
-     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
+     - 3.921
+     - 3.925
+     - 3.722
+     - 3.732
+     - met
    * - ff_1p32V_0C
-     - none
-     - none
-     - none
-     - none
-     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
+     - 1.486
+     - 1.487
+     - 1.39
+     - 1.406
+     - met
    * - ff_1p08V_85C
-     - none
-     - none
-     - none
-     - none
-     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
+     - 2.783
+     - 2.785
+     - 2.634
+     - 2.658
+     - met
    * - ss_1p32V_0C
-     - none
-     - none
-     - none
-     - none
-     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
+     - 1.954
+     - 1.956
+     - 1.829
+     - 1.84
+     - met
    * - ff_wcs_1p08V_85C
-     - none
-     - none
-     - none
-     - none
-     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
+     - 2.779
+     - 2.782
+     - 2.635
+     - 2.658
+     - met
    * - ss_bcs_1p32V_0C
-     - none
-     - none
-     - none
-     - none
-     - ref_gap_12_ns no figure, ref_gap_21_ns no figure, ptat_gap_12_ns no figure, ptat_gap_21_ns no figure
+     - 1.958
+     - 1.959
+     - 1.829
+     - 1.84
+     - met
 
 vco (``vco``)
 -------------
@@ -279,67 +280,56 @@ vco (``vco``)
      - lock_vctl_offset_mv (mV), -100 to 100
      - Verdict
    * - ss_1p08V_85C
-     - none
-     - none
-     - none
-     - none
-     - none
-     - lock_margin_pct no figure, lock_vctl_offset_mv no figure
+     - 401.5
+     - 896.4
+     - 559.3
+     - 28.23
+     - 46.49
+     - met
    * - ff_1p32V_0C
-     - none
-     - none
-     - none
-     - none
-     - none
-     - lock_margin_pct no figure, lock_vctl_offset_mv no figure
+     - 243
+     - 546.8
+     - 420.8
+     - 29.92
+     - -15.5
+     - met
    * - ff_1p08V_85C
-     - none
-     - none
-     - none
-     - none
-     - none
-     - lock_margin_pct no figure, lock_vctl_offset_mv no figure
+     - 388.7
+     - 875.7
+     - 553
+     - 29.7
+     - 37.63
+     - met
    * - ss_1p32V_0C
-     - none
-     - none
-     - none
-     - none
-     - none
-     - lock_margin_pct no figure, lock_vctl_offset_mv no figure
+     - 264
+     - 587.8
+     - 424.7
+     - 37.84
+     - 1.017
+     - met
    * - ff_wcs_1p08V_85C
-     - none
-     - none
-     - none
-     - none
-     - none
-     - lock_margin_pct no figure, lock_vctl_offset_mv no figure
+     - 389.4
+     - 882.9
+     - 559.6
+     - 30.42
+     - 37.56
+     - met
    * - ss_bcs_1p32V_0C
-     - none
-     - none
-     - none
-     - none
-     - none
-     - lock_margin_pct no figure, lock_vctl_offset_mv no figure
+     - 263.9
+     - 586.2
+     - 420.9
+     - 37.3
+     - 2.283
+     - met
 
 Misses
 ------
 
-- ``nonoverlap`` at ss_1p08V_85C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 3.91679, ref_gap_21_ns = 3.87479, ptat_gap_12_ns = 3.72211, ptat_gap_21_ns = 3.73155.
-- ``nonoverlap`` at ff_1p32V_0C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 1.48349, ref_gap_21_ns = 1.46524, ptat_gap_12_ns = 1.3898, ptat_gap_21_ns = 1.40557.
-- ``nonoverlap`` at ff_1p08V_85C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 2.77931, ref_gap_21_ns = 2.75244, ptat_gap_12_ns = 2.63525, ptat_gap_21_ns = 2.65784.
-- ``nonoverlap`` at ss_1p32V_0C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 1.95066, ref_gap_21_ns = 1.92562, ptat_gap_12_ns = 1.82911, ptat_gap_21_ns = 1.84005.
-- ``nonoverlap`` at ff_wcs_1p08V_85C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: ngspice: Error: Transient op failed, timestep too small.
-- ``nonoverlap`` at ss_bcs_1p32V_0C: nonoverlap.ref_gap_12_ns has no figure (at least 0), nonoverlap.ref_gap_21_ns has no figure (at least 0), nonoverlap.ptat_gap_12_ns has no figure (at least 0), nonoverlap.ptat_gap_21_ns has no figure (at least 0). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints ref_gap_12_ns = 1.95424, ref_gap_21_ns = 1.92848, ptat_gap_12_ns = 1.82957, ptat_gap_21_ns = 1.84008.
-- ``vco`` at ss_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 28.4969, lock_vctl_offset_mv = 45.6626.
-- ``vco`` at ff_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 28.9451, lock_vctl_offset_mv = -17.5734.
-- ``vco`` at ff_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.0275, lock_vctl_offset_mv = 36.6214.
-- ``vco`` at ss_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.08015e-05, timestep = 1.25e-20: trouble with node "pd".
-- ``vco`` at ff_wcs_1p08V_85C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 30.7191, lock_vctl_offset_mv = 36.3605.
-- ``vco`` at ss_bcs_1p32V_0C: vco.lock_margin_pct has no figure (at least 0), vco.lock_vctl_offset_mv has no figure (-100 to 100). The run says: signoff sim kept no value of the row because a run at another crossing gave none, and post.log here prints lock_margin_pct = 37.5198, lock_vctl_offset_mv = 1.64705.
+Every figure with a limit met it at every crossing.
 
 Not run
 -------
 
 - Mismatch. Every crossing run is one nominal sample with the fixed seed.
-- The loop-length benches (loop, wakeup, supply, trim, loop_fref_dropout), the supply ramp (ptat_start) and the late fref (ptat_late_fref). They are judged at the locked corners in CI.
+- The loop-length benches (loop, loop_fref_dropout), the supply ramp (ptat_start) and the late fref (ptat_late_fref). They are judged at the locked corners in CI.
 - Extracted netlists of the blocks other than ptat_core. Only the PTAT core is drawn, so the other blocks are simulated as schematics with estimated wire loads.

@@ -18,7 +18,7 @@ STAMP_KEYS = ("date", "commit", "tree", "status")
 NGSPICE_STOPS = ("error:", "timestep too small", "aborted", "simulation interrupted")
 NOT_RUN = [
     "Mismatch. Every crossing run is one nominal sample with the fixed seed.",
-    "The loop-length benches (loop, wakeup, supply, trim, loop_fref_dropout), the supply ramp "
+    "The loop-length benches (loop, loop_fref_dropout), the supply ramp "
     "(ptat_start) and the late fref (ptat_late_fref). They are judged at the locked corners in CI.",
     "Extracted netlists of the blocks other than ptat_core. Only the PTAT core is drawn, so the "
     "other blocks are simulated as schematics with estimated wire loads.",
@@ -189,7 +189,9 @@ def document(config_path, run, stamp):
         f"{stamp['commit'][:12]} on {state}. The target runs ``signoff sim {config_path}`` on every",
         "bench below at every crossing, and",
         f"``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited",
-        f"with status {stamp['status']}. Every figure is from the {' and '.join(netlists) or 'schematic'}.",
+        f"with status {stamp['status']}. signoff labels every figure as from the "
+        f"{' and '.join(netlists) or 'schematic'}, because each bench",
+        "holds blocks that are not drawn; the PTAT core in them is its extraction.",
         "",
     ]
 
