@@ -7,8 +7,8 @@ logic turns it into a 12-bit code over 4096 cycles of the 1 MHz reference:
 
     code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
 
-A gain fitted at 27 C (a one-point trim) turns the code into a temperature. The code is near 1940
-at 27 C and 2320 at 85 C at typical, about 6.6 counts a degree.
+A gain fitted at 27 C (a one-point trim) turns the code into a temperature. The code is near 1894
+at 27 C and 2269 at 85 C at typical, about 6.5 counts a degree (CI run of 2026-12-24 at ee9e6c4).
 
 Pins
 ----
@@ -97,6 +97,10 @@ plots and the table above from a finished signoff run.
 Limitations
 -----------
 
-- Supply sensitivity is 2.34 %/V at ss, over its 2 %/V limit (``signoff/pending``).
+- Supply sensitivity meets its 2 %/V limit at every corner (0.57 to 0.91 %/V) but not the
+  0.8 %/V stretch at tt and ss.
+- After a 100 us supply ramp at ss 0 C 1.08 V the PTAT generator reaches half its current only at
+  the end of the ramp and settles 15 us later, against 20 us allowed.
+- Cs1 is not drawn yet. When it is drawn beside Cs2 its wiring enters the gain, and the code moves.
 - The model's error under mismatch (a stretch row) is not measured yet.
 - ngspice's devices are silent in transient, so no noise figure is given.

@@ -5,7 +5,9 @@ The plan was reviewed once before any circuit was designed, by reviewers who had
 read only the specification and the plan. A second reading of the plan added two cases (S1 and
 S2). The first circuits changed the plan (core unit, Cp, Cs2, integrator amplifier, header
 reservoirs), and that change was reviewed the same way, with its own simulations (C1 to C3). A
-review of the first cut, with the CI run of a clean clone and its waveforms, added F1 to F6.
+review of the first cut, with the CI run of a clean clone and its waveforms, added F1 to F6. A
+review of the drawn core, the model, the counter and its flow added G1 to G10, of which this table
+holds those that the drawn core and the benches answer (G1 to G4, G8 and G9).
 Every finding below was fixed in the plan or the circuit, or is listed in ``signoff/pending``. No
 limit was eased.
 
@@ -204,3 +206,61 @@ most of a budget, and *low* where it only costs margin.
      - N1 is corrected above. ``ptat_start`` also prints ``half_supply_v``, the supply at which
        Iptat first reaches half its final value.
      - ``ptat_start``
+   * - G1
+     - The benches shared their loop decks through a folder outside their own run folders,
+       keyed by a hash of the deck and guarded by file locks, so one bench read another's record.
+     - high
+     - One command bench, ``loop``, runs at each corner every loop deck that its rows need (6 at
+       tt, 8 at ss, 7 at ff) side by side in its own folder, and at tt the model beside them. The
+       trim, supply, wake-up and model benches and the shared folder are gone, and no bench reads
+       a file that another wrote. A stopped deck runs again inside the bench, and the three supply
+       decks end with one step cap (``doc/failures.rst``).
+     - Every whole-loop row at every corner, from ``loop``
+   * - G2
+     - The drawn core ran phr1 beside r (2.30 fF) and phr2 beside s (2.54 fF), and the clocks
+       beside pd and each other (25 and 28 fF). Whichever quiet net sat beside a clock moved the
+       core's supply figure by -0.25 to +0.45 %/V, the size of the loop's miss at ss.
+     - high
+     - Each clock runs between vss tracks and vss spines at the left edge, where no other track
+       reaches it. The largest coupling of r, g, a1, s or cs2 to a clock is now 0.46 fF (cs2 to
+       phr2 at XSG). The remaining supply terms are split in ``doc/failures.rst``, where XSG at
+       6 um balances the two switches' charges on Cs2: ``loop`` read 0.84 %/V at ss and
+       0.91 %/V at tt on the extraction.
+     - Row ``clock_coupling`` of ``signoff/ptat_core.toml`` (at most 0.5 fF, from the
+       extraction); row ``supply_sensitivity`` at every corner
+   * - G3
+     - Cs2's extra 8.75 % was wiring (tracks under the plates, a vss track 0.3 um away, a 133 um
+       spine), not fringe, so the gain held wiring that follows no cap corner.
+     - high
+     - The plates are joined on TopMetal1 and Metal5 and the switches sit under the array with
+       one riser: about 43 fF of wiring, 2.5 % of the 23 units. The netlist comment and the
+       README say so. Cs2's count is set once Cs1 is drawn in the same array.
+     - Row ``code_typ`` on the extraction
+   * - G4
+     - pdb reached XKP's 0.225 um2 gate over a 183 um Metal4 spine (Ant.b ratio 203.3 against
+       200), and signoff does not check antennas.
+     - medium
+     - XKP sits in a row at the pins. ``make antenna`` runs the kit's KLayout antenna deck on
+       the drawn core in ``make test`` and fails on any violation (none now), listed in
+       ``signoff/pending`` with a reason that starts with ``tool:``.
+     - ``make antenna`` in CI
+   * - G8
+     - CI took 203.5 CPU-minutes on 8 cores and 127 minutes on 2, past CI's 120.
+     - high
+     - Not met. One ``loop`` bench a corner runs the decks that its rows need, each once, and
+       the dropout deck is its own bench. The CI run at ee9e6c4 took 272 CPU-minutes and 55
+       minutes on 8 cores, about 110 to 135 minutes expected on 2. The loop decks that the rows
+       need cost about 3.3 s of CPU for each us simulated with the cores free, more when the
+       three corners' 21 decks share 8 cores; the analysis is in the README and
+       ``signoff/pending`` (``ci_budget``), and the runs that would have saved time are recorded
+       in ``doc/failures.rst``.
+     - The CI time in the README
+   * - G9
+     - The pMOS mirror's branches took the same slot in every group (p1a always left of p2a),
+       three dummies sat inside the array, the pair's centroid was 0.19 um off in y, and a swap
+       of M1 with an M2 unit passed LVS unseen.
+     - low
+     - Every mirror branch is common-centroid with dummies at the row ends, the pair's rows have
+       equal channels, and the layout script asserts the net of every slot and the centroid of
+       every group.
+     - ``layout/ptat_core.py`` (``tests/test_ptat_layout.py``), the drawn core's rows

@@ -492,6 +492,54 @@ and 40 minutes of wall time on 8 cores (398 and 93 before), and the budget stays
 CPU-minutes, nearly all of it the 20 mismatch samples of ``ptat_settle`` (53 s each at ss) and
 ``ptat_start`` with its start-up fault (247 s at each corner).
 
+Loop decks started near lock saved no time
+------------------------------------------
+
+*Seen:* a loop deck at tt 27 C that started from an operating point with R held at
+n_eff VT ln 8 (n_eff 1.11) and y, vctl and the held vctl at vref, and pd low from the start, ran
+its ring at 604 kHz over the first 8 fREF cycles, 27 % over the lock at 474.6 kHz. Its 64-cycle
+window first had halves within 0.1 % when it opened 26 us after the start, with a code of
+1945.11 against 1943.9 from the release deck, and it read 1944.17 from 34 us. The release deck's
+window passes the same test from 32 us. The deck cost 332 s of CPU for 100 us, as much per us as
+the release deck.
+
+*Cause:* the ring runs 27 % fast with the held vctl at vref at tt, and the held vctl settles 17 mV
+higher. So the loop still has to pull the ring in over about 30 us, and a start at the
+equations' lock point saves nothing. A window that opens once its halves agree within 0.1 % can
+still sit 0.06 % off the settled code, which is 0.5 %/V in the supply figure.
+
+*Fix:* none kept. Every loop deck runs from the release, and the window opens 40 us after it.
+
+Reruns at half the step cap doubled the cost of a stopped deck
+--------------------------------------------------------------
+
+*Seen:* in a ``loop`` run at tt with the drawn core as it stood then, two of six decks
+(27 C at 1.2 and 1.32 V) stopped on the NaN at 74.3 and 81.0 us with the 1 ns cap and ran again
+at 0.5 ns. The bench took 61.6 CPU-minutes against about 46 without the stops, and its supply
+figure compared decks at 0.5 and 1 ns.
+
+*Cause:* the stop is deterministic for one deck and one cap, and half the cap is twice the time
+points. The cap also moves the code: the stopped 27 C deck read 1816.12 at 0.9 ns, 1815.37 at
+1.1 ns and 1817.03 at 0.5 ns, about 2.8 codes (0.15 %) for each ns of cap, which is as large as
+the supply figure's own differences.
+
+*Fix:* a stopped deck runs again at 0.9 and then 1.1 times its cap (6.1 and 5.3 CPU-minutes for
+that deck, both to the end), and at half the cap only after both. The three supply decks then
+run again where needed so that all three end with the same cap (``equal_caps`` in
+``hoiru/ngspice.py``).
+
+Core decks without their fref edge steps stopped on the NaN
+-----------------------------------------------------------
+
+*Seen:* with only the release steps, ``ptat_settle`` at ss took 25 s of CPU against 56 s with
+the fref edge steps, with the same settling time and Iptat within 0.005 %. In a ``signoff sim``
+run of the core benches, however, sample 20 of ``ptat_settle`` at ss stopped at 15.80 us and
+``ptat_start`` stopped at 8.3 us at tt, ss and ff.
+
+*Cause:* the PSP NaN of the loop decks (entry above): a step that runs across an fref edge.
+
+*Fix:* the core decks keep the fref edge steps. A 2 ns cap in their place took 43 s.
+
 The supply figures were inside the time discretisation error
 ------------------------------------------------------------
 
@@ -507,8 +555,154 @@ fPTAT by up to 0.08 % from deck to deck. With ``trtol=1`` the ss decks read 472.
 1.2 to 1.08 V against a 0.12 % rise to 1.32 V, and the core alone (``ptat_settle`` at ss 27 C,
 20 mismatch samples) lowers Iptat by about 0.3 % at 1.08 V.
 
-*Fix:* none yet. The three attempts on the core are recorded in the supply entry above, and the
-row stays in ``signoff/pending`` with its figure of 2.34 %/V at ss.
+*Fix:* the three attempts on the core are recorded in the supply entry above; the row was met
+at last by balancing the switches' charges (the entry "The switches' charges set the supply
+figure" below).
+
+The integrator's tail left saturation at 1.08 V
+-----------------------------------------------
+
+*Seen:* at ss 27 C the loop's fPTAT read 472.073, 473.389 and 473.968 kHz at 1.08, 1.2 and
+1.32 V, 2.32 %/V on the low step and 1.02 %/V on the high one. y at the end of ph1 sat 4.885,
+4.550 and 4.378 mV above vref.
+
+*Cause:* between packets the amplifier sinks Iptat through Cint, so y sits Iptat/gm above vref
+when Cs1 samples it. The tail XPT kept 0.127 V against its 0.140 V saturation voltage at 1.08 V
+and its current fell 8.5 % from 1.2 V, which moved the plateau and added 0.46 %/V (low step) and
+0.24 %/V (high step) to fPTAT. Three slips came up on the way: a single 32 um tail finger copied
+its 1 um reference only 10 times (its threshold differs by 64 mV), the doubled tail left XM1 in
+triode behind the 4u/4u mirror, and with the pair's wells on vdd the offset moved 118 uV on the
+low step.
+
+*Fix:* XPB shares vcut with the tail and sees the tail's own VDS through XMR, a replica finger of
+the input pair; self-cascodes hold the nMOS copies; the tail is 32 fingers of 1 um (3.8 uA); the
+pair is 160 um in 16 fingers with its wells on the tail; the mirror is 8u/4u. The plateau now
+reads 2.829, 2.809 and 2.799 mV at ss 27 C, and the loop at tt 475.427, 476.206 and 476.542 kHz
+(1.36 %/V against 1.78). Phase margin 86.8 to 87.7 degrees, power-down current 6.83 nA at ff
+85 C, active power 6.43 uW at tt. The DC gain at ff is 43.7 dB, under the plan's 46 dB; 16u/8u
+mirrors gained 1 dB for 9 degrees of margin and were not kept.
+
+Where the rest of the supply figure comes from at ss
+----------------------------------------------------
+
+Split at ss 27 C on the core drawn before the clock shields, in %/V of fPTAT, from block decks
+at 1.08, 1.2 and 1.32 V (low step, high step):
+
+- the core's copy into y in the loop: +2.63, +1.26. Of this the clocks' supply carries +2.00 and
+  +1.48 (core at 1.2 V, nonoverlap on its own supply) and the core's own supply +0.48 and
+  +0.34. With ideal clocks the swing alone gives +1.38 and +1.01, through the channel charge of
+  XSR and XSG and the coupling of phr1 to r, and the nonoverlap gap alone (5.8, 4.2 and 3.2 ns at
+  1.08, 1.2 and 1.32 V) +0.43 on the low step.
+- ftoi, the charge Cs1 takes with y held at vref: -0.59, -0.60 (249.198, 249.374, 249.554 fC).
+- the integrator's plateau: +0.46, +0.24 before the fix above.
+- the rest (the ring and vctl through the finite gain, and the step cap): -0.18, +0.12.
+
+Every device of the loop is in saturation at ss 1.08 V but the core's 1u/10u mirror units (VDS
+0.099 V against 0.124 V, matched within each group of five) and, before the fix above, XPT. The
+core alone reads 0.5 %/V more on the high step than its copy measured inside the loop, and the
+cause was not found. The clock terms are left: a clock swing held independent of the supply
+needs a reference port on the nonoverlap, and a Cs2 split into halves on alternate phases needs
+the core and its layout redrawn. ftoi works against the core and is left until those are gone.
+
+The switches' charges set the supply figure
+-------------------------------------------
+
+*Seen:* on the redrawn core (Cs2 on joined plates with 43 fF of wiring, the clocks between vss
+shields), ``ptat_settle`` at ss 27 C on the extraction read Iptat 117.10, 117.47 and 117.68 nA at
+1.08, 1.2 and 1.32 V: +2.62 %/V on the low step and +1.43 %/V on the high one, while n_eff moved
+only from 1.1268 to 1.1270. With the ftoi and residue terms of the entry above, the loop would
+read about 1.9 %/V at ss.
+
+*Cause:* the charge that Cs2 takes from R each cycle carries a part of each switch's channel and
+overlap charge, which grows with the clock swing and so with the supply. XSR and XSG act on it
+with opposite signs but do not cancel at equal widths. Widths changed in the extracted netlist of
+that run (``ptat_settle`` at ss 27 C, the same deck at three supplies, the junction areas left as
+drawn) show that XSG's term is the larger:
+
+=============  =========================  ===========  ===========
+XSG / XSR      Iptat at 1.08, 1.2, 1.32 V  low step     high step
+=============  =========================  ===========  ===========
+16 / 8 um      not kept                   +6.97 %/V    +5.18 %/V
+12 / 8 um      not kept                   +5.08 %/V    +3.40 %/V
+8 / 8 um       117.10, 117.47, 117.68 nA  +2.62 %/V    +1.43 %/V
+6 / 8 um       116.04, 116.20, 116.22 nA  +1.19 %/V    +0.11 %/V
+5 / 8 um       115.50, 115.56, 115.47 nA  +0.43 %/V    -0.61 %/V
+4 / 8 um       114.95, 114.90, 114.72 nA  -0.37 %/V    -1.35 %/V
+6 / 10 um      115.32, 115.28, 115.11 nA  -0.27 %/V    -1.26 %/V
+8 / 12 um      115.65, 115.63, 115.46 nA  -0.18 %/V    -1.25 %/V
+=============  =========================  ===========  ===========
+
+The low step stays about 1.1 %/V above the high one at every width, the headroom term of the
+entry above. The loop adds about -0.7 %/V on the low step (ftoi and the rest) and -0.5 %/V on the
+high one, so 6 um was chosen to leave the loop's two steps near +0.5 and -0.4 %/V.
+
+*Fix:* XSG is 6 um in the schematic and the layout, XSR stays 8 um. The layout has no DRC errors
+and matches in LVS (``signoff run signoff/ptat_core.toml``: SIGNOFF PASS). ``signoff sim`` of
+``loop`` at ss on the extraction read fPTAT 463.972, 464.438 and 464.407 kHz at 1.08, 1.2 and
+1.32 V, 0.84 %/V, with the code at 27 C 1902.3 and the temperature error 0 to +1.99 C (at 85 C).
+The CI run at ee9e6c4 read 0.91 %/V at tt (462.18, 462.31 and 461.81 kHz) and 0.57 %/V at ff.
+The stretch figure of 0.8 %/V is not reached by this width alone: at ss the low step (+0.84 %/V)
+asks for a narrower XSG, and at tt the high step (-0.91 %/V) for a wider one.
+
+The half-unit Cs delays the start-up on a slow ramp at ss
+---------------------------------------------------------
+
+*Seen:* in the CI run at ee9e6c4 ``ptat_start`` read 15 us at ss 0 C 1.08 V, with Iptat reaching
+half its final value only at the end of the 100 us ramp (1 us at tt and ff). The core as drawn
+at ca90b9b read 5 us at ss, half at 1.019 V, and the redrawn core with XSG still at 8 um 15 us,
+so the redraw moved it and the switch did not.
+
+*Cause:* during the ramp s rose with the supply, to 0.38 V at 1.026 V in a rerun of that deck
+with s saved, so the injectors saw only about 0.65 V of VSG and lifted a1 late. The injectors'
+gates and the copy's drain to its n-well both tie s to the supply; which carries more was not
+separated. Cs, now half a unit (7 um by 3.6 um), holds s down against them half as well.
+
+*Fix:* none; the size is kept as the better balance. In the extracted netlist of that run, with
+Cs's length changed (``ptat_start`` and ``ptat_settle`` at ss 0 C 1.08 V): 3.6 um 15 and 15 us,
+5 um 9 and 16 us, 7 um 4 and 17 us. Both rows allow 20 us, so the half unit leaves 5 us on
+each.
+
+One loop bench a corner ran CI past its budget
+-----------------------------------------------
+
+*Seen:* the CI run at ee9e6c4 on a clean clone took 272 CPU-minutes and 54 min 44 s on 8 cores,
+against 130 CPU-minutes and 35 minutes. Read from the process list 27 minutes into the rows, each
+loop deck had used about 7.7 CPU-minutes, against about 6 with the cores free. The dropout deck
+started only when the loop benches ended and ran nearly alone for 15 minutes.
+
+*Cause:* signoff counts a ``loop`` bench as one job, and each runs its 6 to 8 decks side by side,
+so the three corners' 21 decks shared 8 cores with the core's mismatch samples (a load near 27).
+The rows need those decks at 104 to 108 us each with the 1 ns step cap.
+
+*Fix:* none. The budget stays open in ``signoff/pending`` (``ci_budget``) with its analysis.
+
+The nonoverlap bench failed its operating point at ff_wcs_1p08V_85C
+--------------------------------------------------------------------
+
+*Seen:* at that crossing the run stopped with "Transient op failed, timestep too small" and every
+node at NaN, so ``signoff sim`` kept no nonoverlap figure at any crossing.
+
+*Cause:* pd is low from t = 0, so the operating point has the core running with fref stopped,
+phr1 low and XSR open. R then sees only leakage and the core floats to a near-zero current (R at
+0.246 V at ff 85 C). At every 85 C crossing gmin and source stepping failed and only the
+transient operating point converged, along a path that depends on the capacitances. With wcs
+caps it ended on the PSP NaN.
+
+*Fix:* ``.ic v(xcore.r)=0`` in ``benches/nonoverlap.sp`` holds R at 0 V for the operating point.
+Dynamic gmin stepping then converges at all six crossings, and no gap moved by more than 0.7 ps
+against the same extracted core without the line.
+
+The vco bench stopped on the NaN at ss_1p32V_0C
+-----------------------------------------------
+
+*Seen:* "Timestep too small; time = 70.8015 us" at ss 0 C 1.32 V, the same instant in a rerun.
+
+*Cause:* the deck had no step cap. Past the fref fall at 70.800 us the steps grew from 0.04 to
+0.67 ns, and the next one would have carried fref across the trip point of both nonoverlap
+inputs while the ring was in the middle of a slow edge.
+
+*Fix:* ``tran 10n 131u 0 1n``. The run reaches the end at ss_1p32V_0C, and at ss_bcs_1p32V_0C
+the figures moved by at most 0.16 % and the vctl offset by 0.46 mV.
 
 Routing of the counter took 20 iterations on the platform's tracks
 ------------------------------------------------------------------

@@ -54,8 +54,8 @@ def codes(run, bench, corner, pattern):
 # PLOTS
 
 def code_plot(run, label):
-    transistors = codes(run, "trim", CORNERS["tt"], r"code_(\d+)c")
-    model = codes(run, "model", CORNERS["tt"], r"code_model_(\d+)c")
+    transistors = codes(run, "loop", CORNERS["tt"], r"code_(\d+)c_1200mv")
+    model = codes(run, "loop", CORNERS["tt"], r"code_model_(\d+)c")
     figure, axes = plt.subplots(figsize=(5, 3.2))
     axes.plot(TEMPERATURES, [transistors[t] for t in TEMPERATURES], "o-", label="transistors")
     axes.plot(TEMPERATURES, [model[t] for t in TEMPERATURES], "x--", label="model")
@@ -68,7 +68,7 @@ def code_plot(run, label):
 def error_plot(run, label):
     figure, axes = plt.subplots(figsize=(5, 3.2))
     for name, corner in CORNERS.items():
-        errors = temperature_errors(codes(run, "trim", corner, r"code_(\d+)c"))
+        errors = temperature_errors(codes(run, "loop", corner, r"code_(\d+)c_1200mv"))
         axes.plot(TEMPERATURES, [errors[t] for t in TEMPERATURES], "o-", label=name)
     axes.axhline(2.5, color="gray", linestyle=":")
     axes.axhline(-2.5, color="gray", linestyle=":")
@@ -80,7 +80,7 @@ def error_plot(run, label):
 
 
 def wakeup_plot(run, label):
-    wave = read_wrdata(os.path.join(folder(run, "wakeup", CORNERS["tt"]), "wakeup.txt"))
+    wave = read_wrdata(os.path.join(folder(run, "loop", CORNERS["tt"]), "loop_27c_1200mv.txt"))
     edges = benches.rising_edges(wave, "v(fptat)", VDD)
     starts = benches.LOOP_RELEASE + np.arange(0, 90) / FREF
     starts = starts[starts > edges[0]]

@@ -26,8 +26,11 @@ while Cs1, clocked at fPTAT, takes fPTAT Cs1 vref out of y, so in lock
 
     code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
 
-with Cs2:Cs1 = 22:5 units of 7 um x 7 um cap_cmim. Each drawn Cs2 unit is about 9 % larger than
-the model through its plates' fringe, so the drawn 22 units do what 24 do on the schematic.
+with Cs2:Cs1 = 23:5 units of 7 um x 7 um cap_cmim. The kit's unit already holds its plates'
+fringe, so the drawn Cs2 adds only its wiring (about 43 fF, 2.5 %). Cs1 is still a schematic
+device with estimated wiring. When it is drawn in the same array as Cs2, its own wiring and the
+shared unit's mismatch enter the ratio, so the code will move and the count of Cs2 will be set
+again there.
 Design notes are in `doc/`: the review of the
 plan (`doc/design_review.rst`), the failures met and their fixes (`doc/failures.rst`), the
 device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`doc/crossings.rst`).
@@ -36,23 +39,23 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 The PTAT generator is drawn, and every transistor row below simulates its extracted netlist
 (capacitance only) with the other blocks as schematics with estimated wire loads. The figures are
-from the CI run of 2026-12-24 at commit 8c7dacb on a clean clone (`spec/table.md` of `signoff run
+from the CI run of 2026-12-24 at commit ee9e6c4 on a clean clone (`spec/table.md` of `signoff run
 signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table with its plots.
 
 | Row | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
-| code_typ | 1805 to 1995 | 1943.9 | tt 27 C | transistors | met |
-| code_85c | 1805 to 4095 | 2316.6 to 2333.9 | all, 85 C | transistors | met |
-| temp_error | +-2.5 C | -0.14 to +1.32 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
-| wakeup | at most 50 us | 23 to 31 us (31 us at tt) | all | transistors | met |
-| settle_mismatch | at most 20 us | 18 to 19 us over 20 samples | ss 0 C 1.08 V | transistors | met |
-| startup | at most 20 us | 0 to 1 us | all | transistors | met |
-| integrator_stability | at least 45 deg | 90.3 to 90.8 deg | all | transistors | met |
-| supply_sensitivity | at most 2 %/V | 1.78 (tt), 2.34 (ss), 1.53 (ff) | all, 27 C | transistors | missed at ss, pending |
-| supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | missed (stretch) |
-| powerdown_current | at most 100 nA | 9.7 nA | ff 85 C 1.32 V | transistors | met |
-| active_power | at most 20 uW | 4.31 uW | tt 27 C | transistors | met |
-| model_agreement | +-1 C | 0.13 C | tt | model against transistors | met |
+| code_typ | 1805 to 1995 | 1893.6 | tt 27 C | transistors | met |
+| code_85c | 1805 to 4095 | 2253.1 to 2280.1 | all, 85 C | transistors | met |
+| temp_error | +-2.5 C | 0 to +1.99 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
+| wakeup | at most 50 us | 19 to 30 us (30 us at ss) | all | transistors | met |
+| settle_mismatch | at most 20 us | 15 us in each of 20 samples | ss 0 C 1.08 V | transistors | met |
+| startup | at most 20 us | 1 us (tt, ff), 15 us (ss) | all | transistors | met |
+| integrator_stability | at least 45 deg | 86.8 to 87.7 deg | all | transistors | met |
+| supply_sensitivity | at most 2 %/V | 0.91 (tt), 0.84 (ss), 0.57 (ff) | all, 27 C | transistors | met |
+| supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | met at ff, missed at tt and ss (stretch) |
+| powerdown_current | at most 100 nA | 6.83 nA | ff 85 C 1.32 V | transistors | met |
+| active_power | at most 20 uW | 6.25 uW | tt 27 C | transistors | met |
+| model_agreement | +-1 C | -0.05 C | tt | model against transistors | met |
 | model_mismatch_stretch | +-2.5 C | not measured | all | model | open (stretch) |
 | logic_bench | 0 failures | 0 | | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
@@ -60,18 +63,20 @@ signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table wit
 | flow_setup | at least 0 ns | 898.7 ns | slow and fast | OpenROAD flow | met |
 | flow_hold | at least 0 ns | 0.097 ns | slow and fast | OpenROAD flow | met |
 | logic_area | reported | 8578.5 um2 (core area) | | OpenROAD flow | reported |
-| core_area | reported | 56738 um2 (bounding box of ptat_core) | | drawn layout | reported |
-| late_fref (own row) | at most 20 us | 15 to 19 us | all | transistors | met |
-| fref_dropout (own row) | at most 50 us | 48 us | tt | transistors | met |
+| core_area | reported | 71952 um2 (bounding box of ptat_core) | | drawn layout | reported |
+| late_fref (own row) | at most 20 us | 13 to 14 us | all | transistors | met |
+| fref_dropout (own row) | at most 50 us | 46 us | tt | transistors | met |
 
-The supply row at ss was met before (1.97 %/V) only within the time discretisation error of the
-edge steps that the loop decks then had (`doc/failures.rst`). No loop-length deck stopped on the
-PSP NaN in that run, so none ran again with another step cap. The planted faults
+The supply row is met at every corner since XSG, the switch that empties Cs2, was narrowed to
+6 um so that its charge on Cs2 balances XSR's (`doc/failures.rst`). Every loop deck of that run
+ran to its end with the 1 ns step cap, so none ran again with another cap. The planted faults
 `dead_startup` (in the schematic and the layout), `swapped_integrator` and
 `logic_valid_set_only` were caught. `signoff/ptat_core.toml` ended SIGNOFF PASS: lock, DRC, LVS,
-extraction, the core's row core_settle (16 to 19 us at the three corners, on the extraction) and
-the planted layout fault `m2_source_on_d2`, which fails LVS. The hoiru configuration ended
-SIGNOFF OPEN, with the supply row as its only failing row, listed in `signoff/pending`.
+extraction, the core's row core_settle (13 to 15 us at the three corners, on the extraction), the
+clocks' largest coupling to the core's quiet nets (0.46 fF, cs2 to phr2, against 0.5 fF) and the
+planted layout fault `m2_source_on_d2`, which fails LVS. The hoiru configuration ended SIGNOFF
+PASS. `signoff/pending` still lists the parts not built yet, the CI budget and the antenna
+check's tool gap.
 
 ## Model
 
@@ -82,14 +87,14 @@ ring whose frequency follows vctl and the core's current within its measured ran
 starts after a delay and settles with one time constant, decays while fref is absent and starts
 again after it returns, and in power-down every state resets and fptat stays low.
 
-The model bench (`benches/model.py`) takes the model's parameters from short block decks at its
-corner (`hoiru/model_params.py` with `benches/model_*.sp`): the pair's V(R) against temperature
+At tt the `loop` bench (`benches/loop.py`) also takes the model's parameters from short block
+decks (`hoiru/model_params.py` with `benches/model_*.sp`): the pair's V(R) against temperature
 at the core's own current, the copy into y, the charge Cs1 takes and the residue on y at a forced
 fPTAT, Cint from a current step, the core's start, decay and restart, and the ring's frequency
-over a vctl staircase. It then runs the model from 0 to 85 C beside the transistor loop at 0, 27,
-55 and 85 C (the trim's decks, run once for both), trims both at 27 C and prints the largest
-difference of the trimmed temperatures as `agreement_c`. The block decks take about 10
-CPU-minutes a corner, most of it a 204 us core deck.
+over a vctl staircase. They run beside the loop decks. The model then runs from 0 to 85 C
+(`benches/model.py` compiles and runs it), both are trimmed at 27 C, and the bench prints the
+largest difference of the trimmed temperatures as `model_agreement_c`. The block decks take about
+10 CPU-minutes, most of it a 204 us core deck.
 
 ## Logic
 
@@ -130,14 +135,17 @@ made by KLayout in its own process (`layout/pcell.py`) and placed with gdstk. `m
 | Part | Arrangement |
 |---|---|
 | M1 and the eight M2 units (8u/10u) | 3 x 3 common centroid, M1 in the middle, a ring of dummies, a substrate tap between units |
-| pMOS mirror units (1u/10u) | the 33 units of the eight branches spread over one array of four rows of nine, dummies at the row ends, well taps every two units |
-| Cs2 (22 units) and Cs | one 5 x 5 array of identical 7 um units with Cs in the middle, two dummy units and a ring of dummies; every unit drops its plates to its own tracks |
-| Cp | six 22.14 um plates |
+| pMOS mirror units (1u/10u) | 33 units in three rows of eleven, each branch common-centroid about the middle slot (the start-up copy in it), a dummy at each row end, well taps between units |
+| Cs2 (23 units) and Cs | one array of identical 7 um units in a ring of dummies, top plates joined on TopMetal1 and bottom plates on Metal5, one riser; Cs, half a unit, in a corner of the ring |
+| Cp | six 18.1 um plates (3.0 pF) |
 | cascodes, follower, switches, start-up, pulls | rows of their own, thick-oxide rows under one ThickGateOx |
 
 Every terminal rises on a Metal2 stub to a Metal3 track of its net over its row, and every track
 ends on a Metal4 spine of its net at the left edge. The ports are labelled on the spines' Metal4.
-cs2 runs beside static nets only (`doc/failures.rst`).
+The clocks phr1 and phr2 run between vss shields at the left edge, away from r, g, a1, s and
+cs2, and the `couplings` bench prints each of those nets' extracted capacitance to each clock.
+The script asserts the net of every unit at every slot of the pair, the mirror and the capacitor
+array, so a swap that LVS cannot see stops it.
 The layout has no DRC errors in the kit's KLayout deck and matches the schematic in LVS, and
 every row of `signoff/hoiru.toml` simulates its extraction (capacitance only).
 
@@ -155,16 +163,23 @@ and the CPU time of all its processes. On this machine (8 cores):
 | d7e4553, two rerun caps (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 93 min | 398 CPU-minutes |
 | 8c7dacb, shared loop decks without edge steps, with the model, logic and flow (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 40 min | 190 CPU-minutes |
 | 637a753, the same benches with the datasheet's sources added (same figures, SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 47 min | 220 CPU-minutes |
+| ee9e6c4, one loop bench, no shared decks, the balanced switches (SIGNOFF PASS hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 55 min | 272 CPU-minutes |
 
-Each loop-length deck now runs once for every bench that needs it (21 loop decks and the 276 us
-dropout deck, about 2540 us of whole-macro transient), and the loop decks no longer carry the edge
-steps, which made them half again as long. By the times of single decks run alone, the core-level decks (20 mismatch samples, `ptat_start` at
-three corners and again for its planted fault, `ptat_late_fref`) cost about 50 CPU-minutes, the
-model's block decks 10 and the logic and flow about 8. The two runs of the same
-benches differ by 30 CPU-minutes with the same figures; the cause was not measured. That is
-still about twice the budget of 100 CPU-minutes. On 2 cores it would take 95 to 110 minutes if
-the work spread evenly, near the 120 minutes that CI allows. The dropout deck starts last and runs nearly
-alone at the end. It stays open in `signoff/pending`.
+The last run (GNU time around `.ci/run`: 16224 s user, 95 s system, 54 min 44 s wall) spent
+about 4 minutes on the packages, the device tables, pytest and the antenna check, 43.5 minutes
+on the rows of `signoff/hoiru.toml`, 8 minutes on its planted faults and 1 minute on
+`signoff/ptat_core.toml`. Each `loop` bench runs its 6 to 8 decks side by side, and signoff
+counts a bench as one job, so the three corners' 21 loop decks ran beside the core's mismatch
+samples and the other benches with a load near 27 on 8 cores. Each loop deck then took about
+8 CPU-minutes against about 6 when run with the cores free. The `loop` benches ended 27 minutes
+into the rows. The dropout deck (276 us, about 15 CPU-minutes) started only then, and ran nearly alone
+for 15 minutes; its row is the last one, and signoff appears to start benches in the order of
+the rows (an earlier run's finding, not tested here).
+
+This is past the budget of 130 CPU-minutes and 35 minutes on 8 cores, and it stays open in
+`signoff/pending` (`ci_budget`) with its analysis. On a 2-core machine the decks would run with
+less contention, so the run would take about 110 to 135 minutes (220 to 272 CPU-minutes on two
+cores), at or past the 120 minutes that CI allows. That was estimated, not measured here.
 
 ## Use
 
@@ -189,7 +204,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `hoiru_analog` |
 | `layout/` | the layout script of ptat_core, its PCell maker and its PNG renderer |
-| `benches/` | ngspice decks, their post-processing, the commands that run the loop-length decks (loop, wake-up, dropout, supply, trim), the model, logic and flow benches, and the crossing configuration |
+| `benches/` | ngspice decks, their post-processing, the commands that run the loop-length decks (loop, which also runs the model at tt, and the fref dropout), the logic and flow benches, and the crossing configuration |
 | `hoiru/` | frequency extraction, bench figures, the one-point trim, the deck runner and the model's parameter fits (Python, numpy) |
 | `scripts/` | the device table sweep (`make tables`), the crossings document (`make crossings`) and the decks' edge steps |
 | `tables/` | generated device tables |
