@@ -18,6 +18,11 @@ TRIM_TEMPERATURE = 27.0
 NOMINAL_VDD = 1.2
 SUPPLIES = (1.08, 1.2, 1.32)
 MODEL_CORNER = "tt_1p20V_27C"
+# The three corners' loop benches run at once, beside the other benches, so each runs a third of
+# the cores' worth of decks at a time. 24 decks of 15 us on 8 cores took 51.4 s of CPU each, and
+# 8 of them 39.2 s.
+RECORD_MARGIN = 3e-6
+LOOP_JOBS = max(1, len(os.sched_getaffinity(0)) // 3)
 
 
 def deck_settings(temp_c, vdd):
@@ -34,23 +39,36 @@ def deck_name(temp_c, vdd):
     return f"loop_{temp_c:g}c_{round(vdd * 1000)}mv"
 
 
-def write_decks(work, settings):
+def deck_window(setting):
+    """(delay from the release, fREF cycles) of the window a deck reads its code over: 64 cycles
+    in the trim's reference deck, as code_typ is defined, and 32 in every other."""
+    return benches.CODE_WINDOW if setting == (TRIM_TEMPERATURE, NOMINAL_VDD) else benches.SETTLED_WINDOW
+
+
+def deck_stop(setting, fref):
+    """End of a deck's record: its window, and room for the edge after it (under 2.5 us)."""
+    delay, cycles = deck_window(setting)
+    return benches.LOOP_RELEASE + delay + cycles / fref + RECORD_MARGIN
+
+
+def write_decks(work, settings, fref):
     names = []
     for temp_c, vdd in settings:
         name = deck_name(temp_c, vdd)
         deck = ngspice.compose(os.path.join(BENCHES, "loop.sp"), ROOT, temp_c=temp_c,
                                data_file=name + ".txt", vdd=vdd)
+        deck = ngspice.with_stop_time(deck, deck_stop((temp_c, vdd), fref))
         with open(os.path.join(work, name + ".sp"), "w") as out:
             out.write(deck)
         names.append(name)
     return names
 
 
-def deck_figures(data, fref, vref, vdd):
+def deck_figures(data, fref, vref, vdd, window):
     """Settled code, power and lock state, and the wake-up time from the release."""
     release, held = benches.LOOP_RELEASE, benches.LOOP_HELD
-    figures = benches.loop_figures(data, fref, vref, vdd, release, held)
-    figures.update(benches.wakeup_figures(data, fref, vref, vdd, release, held))
+    figures = benches.loop_figures(data, fref, vref, vdd, release, held, window)
+    figures.update(benches.wakeup_figures(data, fref, vref, vdd, release, held, window))
     return figures
 
 
@@ -90,16 +108,17 @@ def main():
     fref, vref = float(os.environ["SIGNOFF_FREF"]), float(os.environ["SIGNOFF_VREF"])
 
     settings = deck_settings(temp_c, vdd)
-    names = write_decks(work, settings)
+    names = write_decks(work, settings, fref)
 
     # The model's block decks run beside the loop decks at typical.
     notes = []
     with ThreadPoolExecutor(max_workers=1) as pool:
         blocks = pool.submit(model_parameters, work, notes=notes) if corner == MODEL_CORNER else None
-        notes += ngspice.run_decks(work, names)
+        notes += ngspice.run_decks(work, names, LOOP_JOBS)
         # The supply figure rests on differences of 0.1 to 0.3 % between three decks, and a
         # change of step cap alone moved a deck's code by 0.06 %, so the three end with one cap.
-        notes += ngspice.equal_caps(work, [deck_name(TRIM_TEMPERATURE, supply) for supply in SUPPLIES])
+        notes += ngspice.equal_caps(work, [deck_name(TRIM_TEMPERATURE, supply) for supply in SUPPLIES],
+                                    LOOP_JOBS)
         parameters = blocks.result() if blocks else None
     for note in notes:
         print(note)
@@ -107,7 +126,7 @@ def main():
     figures = {}
     for setting, name in zip(settings, names):
         data = read_wrdata(os.path.join(work, name + ".txt"))
-        figures[setting] = deck_figures(data, fref, vref, setting[1])
+        figures[setting] = deck_figures(data, fref, vref, setting[1], deck_window(setting))
     rows = row_figures(figures, temp_c, round(vdd, 6))
     print_rows(rows)
 

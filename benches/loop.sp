@@ -19,7 +19,8 @@ Cload fptat 0 10f
 
 * The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
 * ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
-* stops all the same runs again with other caps (hoiru/ngspice.py).
+* stops all the same runs again with other caps (hoiru/ngspice.py). benches/loop.py sets the stop
+* time of each deck after its window.
 .control
 save v(fptat) v(xdut.y) v(xdut.vctl) v(xdut.xvco.hold) v(xdut.php1) i(vdd)
 tran 10n 108u 0 1n

@@ -22,10 +22,11 @@ Cload fptat 0 10f
 
 * The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
 * ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
-* stops all the same runs again with other caps (hoiru/ngspice.py).
+* stops all the same runs again with other caps (hoiru/ngspice.py). The record ends after the final
+* window, 32 fREF cycles from 60 us after fref returns, and the fPTAT edge after it.
 .control
 save v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)
-tran 10n 276u 0 1n
+tran 10n 244u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata loop_fref_dropout.txt v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)

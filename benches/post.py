@@ -4,12 +4,14 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from hoiru import benches, read_wrdata
+from hoiru import benches, design, read_wrdata
 from hoiru.waves import MeasurementError
 
 RELEASE = benches.LOOP_RELEASE
 RAMP_END = 100e-6       # ptat_start supply ramp
-CS2 = 23 * 74.62e-15 + 42.9e-15     # 23 units of 7 um x 7 um as modelled, and the extracted wiring of cs2
+CS2_UNIT = 74.62e-15    # a 7 um x 7 um cap_cmim unit as modelled
+CS2_WIRING = 42.9e-15   # the extracted wiring of cs2
+CS2 = design.cs2_units() * CS2_UNIT + CS2_WIRING
 PHASE_START = 1.5e-6    # nonoverlap gaps are read after the first cycle
 PHASES = {
     "ref": (("v(phr1)", "v(phr1b)"), ("v(phr2)", "v(phr2b)")),

@@ -29,7 +29,7 @@ XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 
 .control
 save v(fref) v(xdut.s) v(xdut.g) v(xdut.r) i(vmeas)
-tran 10n 245u
+tran 10n 235u
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames

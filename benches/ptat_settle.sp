@@ -30,7 +30,7 @@ XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 
 .control
 save v(xdut.r) v(xdut.d1) v(xdut.d2) i(vmeas)
-tran 10n 44u
+tran 10n 34u
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames

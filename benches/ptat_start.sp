@@ -30,7 +30,7 @@ XLtail ibias_vco ibias_vco 0 0 sg13_lv_nmos w=0.15u l=8u
 .control
 save v(vdd) i(vmeas)
 * The 2 ns cap keeps a dead core, whose nodes crawl, off the PSP NaN (see doc/failures.rst)
-tran 10n 144u 0 2n uic
+tran 10n 134u 0 2n uic
 let iptat = i(vmeas)
 set wr_singlescale
 set wr_vecnames

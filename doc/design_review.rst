@@ -248,7 +248,7 @@ most of a budget, and *low* where it only costs margin.
      - CI took 203.5 CPU-minutes on 8 cores and 127 minutes on 2, past CI's 120.
      - high
      - Not met. One ``loop`` bench a corner runs the decks that its rows need, each once, and
-       the dropout deck is its own bench. The CI run at ee9e6c4 took 272 CPU-minutes and 55
+       the dropout deck is its own bench. The CI run of the sources of c373052 took 272 CPU-minutes and 55
        minutes on 8 cores, about 110 to 135 minutes expected on 2. The loop decks that the rows
        need cost about 3.3 s of CPU for each us simulated with the cores free, more when the
        three corners' 21 decks share 8 cores; the analysis is in the README and

@@ -640,16 +640,16 @@ high one, so 6 um was chosen to leave the loop's two steps near +0.5 and -0.4 %/
 and matches in LVS (``signoff run signoff/ptat_core.toml``: SIGNOFF PASS). ``signoff sim`` of
 ``loop`` at ss on the extraction read fPTAT 463.972, 464.438 and 464.407 kHz at 1.08, 1.2 and
 1.32 V, 0.84 %/V, with the code at 27 C 1902.3 and the temperature error 0 to +1.99 C (at 85 C).
-The CI run at ee9e6c4 read 0.91 %/V at tt (462.18, 462.31 and 461.81 kHz) and 0.57 %/V at ff.
+The CI run of the sources of c373052 read 0.91 %/V at tt (462.18, 462.31 and 461.81 kHz) and 0.57 %/V at ff.
 The stretch figure of 0.8 %/V is not reached by this width alone: at ss the low step (+0.84 %/V)
 asks for a narrower XSG, and at tt the high step (-0.91 %/V) for a wider one.
 
 The half-unit Cs delays the start-up on a slow ramp at ss
 ---------------------------------------------------------
 
-*Seen:* in the CI run at ee9e6c4 ``ptat_start`` read 15 us at ss 0 C 1.08 V, with Iptat reaching
+*Seen:* in the CI run of the sources of c373052 ``ptat_start`` read 15 us at ss 0 C 1.08 V, with Iptat reaching
 half its final value only at the end of the 100 us ramp (1 us at tt and ff). The core as drawn
-at ca90b9b read 5 us at ss, half at 1.019 V, and the redrawn core with XSG still at 8 um 15 us,
+before the redraw read 5 us at ss, half at 1.019 V, and the redrawn core with XSG still at 8 um 15 us,
 so the redraw moved it and the switch did not.
 
 *Cause:* during the ramp s rose with the supply, to 0.38 V at 1.026 V in a rerun of that deck
@@ -665,7 +665,7 @@ each.
 One loop bench a corner ran CI past its budget
 -----------------------------------------------
 
-*Seen:* the CI run at ee9e6c4 on a clean clone took 272 CPU-minutes and 54 min 44 s on 8 cores,
+*Seen:* the CI run of the sources of c373052 on a clean clone took 272 CPU-minutes and 54 min 44 s on 8 cores,
 against 130 CPU-minutes and 35 minutes. Read from the process list 27 minutes into the rows, each
 loop deck had used about 7.7 CPU-minutes, against about 6 with the cores free. The dropout deck
 started only when the loop benches ended and ran nearly alone for 15 minutes.
@@ -674,7 +674,46 @@ started only when the loop benches ended and ran nearly alone for 15 minutes.
 so the three corners' 21 decks shared 8 cores with the core's mismatch samples (a load near 27).
 The rows need those decks at 104 to 108 us each with the 1 ns step cap.
 
-*Fix:* none. The budget stays open in ``signoff/pending`` (``ci_budget``) with its analysis.
+*Fix:* four changes, each measured on one bench at one corner.
+
+- Each ``loop`` bench runs a third of the cores' worth of decks at a time (two on 8 cores, one on
+  2), not all of them at once. 24 copies of a 15 us loop deck on 8 cores took 51.4 s of CPU each,
+  8 copies 39.2 s.
+- Every deck but the trim's reference (27 C, 1.2 V) reads its code over 32 fREF cycles from 44 us
+  after the release and ends at 80 us, not 108 us. In a 170 us deck at ss 0 C 1.08 V the loop
+  entered 0.01 % of its final fPTAT near 40 us (time constant about 5.5 us). Counted edges over
+  32 cycles spread 0.02 % from window to window at tt 27 C (0.006 % over 64), because the ring's
+  edges wobble in step with fREF and a count takes the wobble at both ends in full; a straight line
+  fitted to the edge times spread 0.003 % over 32 cycles and 0.002 % over 64. Every loop window is
+  now read by that fit (``fitted_frequency`` in ``hoiru/frequency.py``), the 64-cycle one of the
+  reference deck too. ``loop`` at ss then read code_85c 2279.97, temp_error 0 to 1.92 C, wake-up
+  30 us and 0.842 %/V, and at tt code_typ 1893.71, 0 to 1.42 C, 29 us and 0.947 %/V, against
+  2280.1, 0 to 1.99 C, 30 us, 0.84 %/V and 1893.6, 29 us, 0.91 %/V in the CI run with counts.
+- The dropout deck's final window is 32 cycles, so it ends at 244 us, not 276 us (46 us at tt as
+  before).
+- The core decks' final window is 24 to 32 us after their origin, not 30 to 42 us, so
+  ``ptat_settle`` ends at 34 us, ``ptat_start`` at 134 us and ``ptat_late_fref`` at 235 us. At ss
+  0 C the final Iptat moved 0.002 % and the settling time not at all (15 us, ``ptat_start`` 15 us,
+  ``ptat_late_fref`` 14 us).
+
+Not enough: the budget stays open in ``signoff/pending`` (``ci_budget``) with the figures of the
+CI run in the README.
+
+A 2 ns step cap and the KLU solver were not kept
+------------------------------------------------
+
+*Seen:* 13 loop decks of 80 to 108 us at ss and ff with a 2 ns cap took 2.1 to 2.3 s of CPU a us
+against about 3.0 with 1 ns. One of them (ff 55 C 1.2 V) stopped on the NaN at 14.47 us. The ss
+codes moved by +0.24, -0.05 and +0.28 (0, 27 and 55 C at 1.2 V) against the 1 ns decks, and the
+ff decks read 0.82 %/V against 0.57 %/V in the last CI run (with counted 64-cycle windows; which
+of the cap and the window moved it was not separated). With ``.options klu`` a 15 us deck took 17 %
+less CPU, but four 80 us decks at ss took 2.5 % less on average (from 9 % less to 6 % more).
+
+*Cause:* the cap bounds the error of the switched-capacitor charge packets as well as the NaN, so
+a longer cap moves the supply figure, whose decks differ by 0.1 to 0.3 %. Why KLU gained on the
+short deck and not on the long ones was not examined.
+
+*Fix:* none; the loop decks keep the 1 ns cap and the default solver.
 
 The nonoverlap bench failed its operating point at ff_wcs_1p08V_85C
 --------------------------------------------------------------------

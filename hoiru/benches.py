@@ -5,6 +5,7 @@ import numpy as np
 from hoiru.frequency import (
     crossings,
     cycle_average,
+    fitted_frequency,
     last_outside,
     settle_time,
     window_frequency,
@@ -15,14 +16,19 @@ from hoiru.waves import MeasurementError, column
 BOLTZMANN_OVER_Q = 8.617333e-5
 LOOP_RELEASE = 1e-6           # pd falls at 1 us in every loop deck
 LOOP_HELD = "v(xdut.xvco.hold)"
-LOOP_WINDOW_DELAY = 40e-6     # the loop locks in about 30 us; the window halves show it
-LOOP_WINDOW_CYCLES = 64
-WAKEUP_FINAL_DELAY = 40e-6
+# LOOP WINDOWS: (delay from the release, fREF cycles)
+# The trim's reference deck (27 C, 1.2 V) reads its code over 64 fREF cycles from 40 us, as
+# code_typ is defined. Every other deck reads it over 32 cycles from 44 us and so ends at 80 us,
+# not 108 us. From the release the loop enters 0.01 % of its final fPTAT near 40 us at ss 0 C
+# 1.08 V (time constant near 5.5 us), and a 32-cycle fit then spreads under 0.005 %.
+CODE_WINDOW = (40e-6, 64)
+SETTLED_WINDOW = (44e-6, 32)
 WAKEUP_WINDOW_CYCLES = 8
 DROPOUT_FINAL_DELAY = 60e-6   # after the 50 us limit, so a recovery near the limit stays out of the window
+DROPOUT_FINAL_CYCLES = 32
 DROPOUT_MIN_CYCLES = 10
 DROPOUT_START_NODE = "v(xdut.xcore.s)"
-PTAT_FINAL_WINDOW = (30e-6, 42e-6)
+PTAT_FINAL_WINDOW = (24e-6, 32e-6)   # after the 20 us limit; at ss 0 C its mean is 0.002 % from that of 30 to 42 us
 DESIGN_N_EFF = 1.11     # n_eff of the 8u/10u pair, from the DC pair sweep
 PHASE_OFF_LEVEL = 0.1   # share of vdd a phase may leave its off rail and still count as off
 MIN_PHASE_CYCLES = 3
@@ -65,22 +71,23 @@ def lock_checks(data, start, stop, vref, held):
     return y, hold
 
 
-def settled_frequency(edges, start, fref):
-    """fPTAT over the 64 fREF cycles from start, refused unless its two halves agree within 0.1 %."""
-    fptat = window_frequency(edges, start, LOOP_WINDOW_CYCLES, fref)
-    half = LOOP_WINDOW_CYCLES // 2
-    first = window_frequency(edges, start, half, fref)
-    second = window_frequency(edges, start + half / fref, half, fref)
+def settled_frequency(edges, start, fref, cycles):
+    """fPTAT fitted over the cycles fREF cycles from start, refused unless the fits of its two
+    halves agree within 0.1 %."""
+    fptat = fitted_frequency(edges, start, cycles, fref)
+    half = cycles // 2
+    first = fitted_frequency(edges, start, half, fref)
+    second = fitted_frequency(edges, start + half / fref, half, fref)
     if abs(first / second - 1) > 1e-3:
         raise NotWorking(f"window halves differ: {first:.1f} Hz and {second:.1f} Hz")
     return fptat
 
 
-def window_figures(data, fref, vref, vdd, start, held):
-    """Code, power and lock state over the 64 fREF cycles from start, once both halves agree."""
+def window_figures(data, fref, vref, vdd, start, held, cycles):
+    """Code, power and lock state over the cycles fREF cycles from start, once both halves agree."""
     edges = rising_edges(data, "v(fptat)", vdd)
-    stop = start + LOOP_WINDOW_CYCLES / fref
-    fptat = settled_frequency(edges, start, fref)
+    stop = start + cycles / fref
+    fptat = settled_frequency(edges, start, fref, cycles)
     y, hold = lock_checks(data, start, stop, vref, held)
     time = column(data, "time")
     supply = -mean_between(time, column(data, "i(vdd)"), start, stop)
@@ -93,8 +100,9 @@ def window_figures(data, fref, vref, vdd, start, held):
     }
 
 
-def loop_figures(data, fref, vref, vdd, release, held):
-    return window_figures(data, fref, vref, vdd, release + LOOP_WINDOW_DELAY, held)
+def loop_figures(data, fref, vref, vdd, release, held, window=CODE_WINDOW):
+    delay, cycles = window
+    return window_figures(data, fref, vref, vdd, release + delay, held, cycles)
 
 
 def packet_figures(data, vref, vdd, start, stop):
@@ -114,12 +122,12 @@ def packet_figures(data, vref, vdd, start, stop):
     }
 
 
-def recovery_time(edges, origin, final_start, fref):
+def recovery_time(edges, origin, final_start, fref, cycles):
     """Time from origin to the end of the first 8-cycle window after which every window stays
-    within 1 % of fPTAT over the 64 cycles from final_start."""
-    final = settled_frequency(edges, final_start, fref)
+    within 1 % of the settled fPTAT over the cycles fREF cycles from final_start."""
+    final = settled_frequency(edges, final_start, fref, cycles)
     period = 1 / fref
-    last_start = final_start + (LOOP_WINDOW_CYCLES - WAKEUP_WINDOW_CYCLES) * period
+    last_start = final_start + (cycles - WAKEUP_WINDOW_CYCLES) * period
     # windows that open before the ring's first edge count as unsettled
     first = max(0, math.ceil((edges[0] - origin) / period + 1e-9))
     ends, values = [], []
@@ -134,11 +142,12 @@ def recovery_time(edges, origin, final_start, fref):
     return settle_time(np.array(ends), np.array(values), final, 0.01, origin), final
 
 
-def wakeup_figures(data, fref, vref, vdd, release, held):
+def wakeup_figures(data, fref, vref, vdd, release, held, window=CODE_WINDOW):
+    delay, cycles = window
     edges = rising_edges(data, "v(fptat)", vdd)
-    final_start = release + WAKEUP_FINAL_DELAY
-    lock_checks(data, final_start, final_start + LOOP_WINDOW_CYCLES / fref, vref, held)
-    wakeup, final = recovery_time(edges, release, final_start, fref)
+    final_start = release + delay
+    lock_checks(data, final_start, final_start + cycles / fref, vref, held)
+    wakeup, final = recovery_time(edges, release, final_start, fref, cycles)
     return {"wakeup_us": wakeup * 1e6, "final_khz": final / 1e3}
 
 
@@ -160,8 +169,8 @@ def dropout_figures(data, fref, vref, vdd, held):
     stop, origin = reference_gap(data, fref, vdd)
     edges = rising_edges(data, "v(fptat)", vdd)
     final_start = origin + DROPOUT_FINAL_DELAY
-    lock_checks(data, final_start, final_start + LOOP_WINDOW_CYCLES / fref, vref, held)
-    recover, final = recovery_time(edges, origin, final_start, fref)
+    lock_checks(data, final_start, final_start + DROPOUT_FINAL_CYCLES / fref, vref, held)
+    recover, final = recovery_time(edges, origin, final_start, fref, DROPOUT_FINAL_CYCLES)
 
     # the loop must be locked before fref stops, otherwise the recovery shows nothing
     before = window_frequency(edges, stop - WAKEUP_WINDOW_CYCLES / fref, WAKEUP_WINDOW_CYCLES, fref)

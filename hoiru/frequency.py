@@ -81,6 +81,28 @@ def edge_count_frequency(edges, start, stop):
     return float(count / (stop - start))
 
 
+def fitted_frequency(edges, start, cycles, fref):
+    """Frequency over the cycles fREF periods from start, as the inverse slope of a straight line
+    fitted to the times of the edges inside the window against their count. A locked ring's edges
+    wobble in step with fREF, and the count's fractional ends take that wobble in full, while the
+    fit spreads it over every edge: over 32-cycle windows of a settled loop deck at tt 27 C the fit
+    spread 0.003 % and the count 0.02 % (doc/failures.rst)."""
+    _positive(cycles, "cycles")
+    _positive(fref, "fref")
+    stop = start + cycles / fref
+    edges = _samples(edges, "edge times")
+    # the same record checks as the edge count, so a stopped clock never reads as a slow one
+    edge_count_frequency(edges, start, stop)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < 4:
+        raise MeasurementError(
+            f"{len(inside)} edge(s) in the window [{start:.9g}, {stop:.9g}] s, a fit needs at least 4"
+        )
+    count = np.arange(len(inside), dtype=float)
+    period = np.polyfit(count, inside - inside[0], 1)[0]
+    return float(1 / period)
+
+
 def window_frequency(edges, start, cycles, fref):
     _positive(cycles, "cycles")
     _positive(fref, "fref")

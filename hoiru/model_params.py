@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from hoiru import ngspice
+from hoiru import design, ngspice
 from hoiru.benches import mean_between, reference_gap, step_frequencies, thermal_voltage
 from hoiru.frequency import crossings, cycle_average, last_outside
 from hoiru.waves import MeasurementError, column, read_wrdata
@@ -12,9 +12,9 @@ from hoiru.waves import MeasurementError, column, read_wrdata
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LN8 = math.log(8)
 
-# DRAWN COUNTS
-CS2_UNITS = 22
-CS1_UNITS = 5
+# DRAWN COUNTS, from the netlists
+CS2_UNITS = design.cs2_units()
+CS1_UNITS = design.cs1_units()
 
 # MODEL_CORE TIMING
 RELEASE = 1e-6

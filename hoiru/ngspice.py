@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 from hoiru.waves import MeasurementError
 
@@ -10,6 +11,7 @@ from hoiru.waves import MeasurementError
 # smaller or larger is enough and costs about the same, and half the cap comes last.
 RERUN_CAPS = (0.9, 1.1, 0.5)
 TIMESTEP_STOP = re.compile(r"Timestep too small; time = (\S+),")
+TRAN_STOP = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 TRAN = re.compile(r"^([ \t]*tran[ \t]+\S+[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 SUPPLY = re.compile(r"\.param vdd\s*=", re.IGNORECASE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -47,6 +49,12 @@ def with_step_cap(deck, cap_s):
     return TRAN.sub(lambda match: f"{match.group(1)}{cap_s * 1e9:g}n{match.group(3)}", deck)
 
 
+def with_stop_time(deck, stop_s):
+    """The deck with its one capped tran line's stop time set to stop_s."""
+    step_cap(deck)
+    return TRAN_STOP.sub(lambda match: f"{match.group(1)}{stop_s * 1e6:g}u{match.group(3)}", deck)
+
+
 def compose(body_path, root, title=None, temp_c=None, data_file=None, vdd=None, params=None):
     """A deck of the corner's header, its netlist and a bench body, with the project's paths made
     absolute. The header's temperature and supply lines go last, so two decks of the same circuit
@@ -79,53 +87,56 @@ def _start(folder, name):
     return process, log
 
 
-def _run(decks):
-    """Run each (folder, name) deck side by side with the reruns of run_decks. Returns, for each,
-    its notes and the reason it has no record (None when it ran to the end)."""
+def _run_one(folder, name, cap):
+    """Run folder/name.sp, and again with its cap scaled by each of RERUN_CAPS in turn while it
+    stops on a step that is too small. Returns its notes and the reason it has no record (None
+    when it ran to the end)."""
+    notes = []
+    for attempt in range(len(RERUN_CAPS) + 1):
+        process, log = _start(folder, name)
+        code = process.wait()
+        log.close()
+        text = open(os.path.join(folder, name + ".log")).read()
+        stop = timestep_stop(text)
+        if code == 0 and stop is None:
+            return notes, None
+        if stop is None:
+            return notes, f"ngspice failed on {name}.sp, see {name}.log"
+        if attempt == len(RERUN_CAPS):
+            break
+        path = os.path.join(folder, name + ".sp")
+        scaled = cap * RERUN_CAPS[attempt]
+        os.replace(os.path.join(folder, name + ".log"),
+                   os.path.join(folder, f"{name}.stop{attempt + 1}.log"))
+        deck = with_step_cap(open(path).read(), scaled)
+        with open(path, "w") as out:
+            out.write(deck)
+        notes.append(f"step too small at {stop * 1e6:.2f} us, run again with a {scaled * 1e9:g} ns step cap")
+    return notes, (f"ngspice stopped on {name}.sp at every step cap, see the "
+                   f"{name}.stop*.log files and {name}.log")
+
+
+def _run(decks, jobs):
+    """Run each (folder, name) deck with the reruns of run_decks, at most jobs at a time. Returns,
+    for each, its notes and the reason it has no record (None when it ran to the end)."""
     caps = {}
     for folder, name in decks:
         path = os.path.join(folder, name + ".sp")
         if not os.path.isfile(path):
             raise MeasurementError(f"{path}: no such deck")
         caps[folder, name] = step_cap(open(path).read())
-    outcome = {deck: ([], None) for deck in decks}
-    runs = {deck: _start(*deck) for deck in decks}
-    for attempt in range(len(RERUN_CAPS) + 1):
-        reruns = {}
-        for (folder, name), (process, log) in runs.items():
-            code = process.wait()
-            log.close()
-            text = open(os.path.join(folder, name + ".log")).read()
-            stop = timestep_stop(text)
-            if code == 0 and stop is None:
-                continue
-            notes = outcome[folder, name][0]
-            if stop is None:
-                outcome[folder, name] = (notes, f"ngspice failed on {name}.sp, see {name}.log")
-                continue
-            if attempt == len(RERUN_CAPS):
-                outcome[folder, name] = (notes, f"ngspice stopped on {name}.sp at every step cap, see the "
-                                                f"{name}.stop*.log files and {name}.log")
-                continue
-            path = os.path.join(folder, name + ".sp")
-            cap = caps[folder, name] * RERUN_CAPS[attempt]
-            os.replace(os.path.join(folder, name + ".log"),
-                       os.path.join(folder, f"{name}.stop{attempt + 1}.log"))
-            deck = with_step_cap(open(path).read(), cap)
-            with open(path, "w") as out:
-                out.write(deck)
-            notes.append(f"step too small at {stop * 1e6:.2f} us, run again with a {cap * 1e9:g} ns step cap")
-            reruns[folder, name] = _start(folder, name)
-        runs = reruns
-    return outcome
+    with ThreadPoolExecutor(max_workers=max(1, jobs or len(decks))) as pool:
+        results = pool.map(lambda deck: _run_one(*deck, caps[deck]), decks)
+        return dict(zip(decks, results))
 
 
-def run_decks(work, names):
-    """Run work/NAME.sp for every name side by side, one ngspice thread each. A run that stopped
-    on a step that is too small runs again with its step cap scaled by each of RERUN_CAPS in turn,
-    until one runs to the end. Each stopped log is kept as NAME.stop1.log, NAME.stop2.log.
-    Returns a line for each rerun; raises MeasurementError when a run has no record."""
-    outcome = _run([(work, name) for name in names])
+def run_decks(work, names, jobs=None):
+    """Run work/NAME.sp for every name, one ngspice thread each and at most jobs at a time (all at
+    once when jobs is None). A run that stopped on a step that is too small runs again with its
+    step cap scaled by each of RERUN_CAPS in turn, until one runs to the end. Each stopped log is
+    kept as NAME.stop1.log, NAME.stop2.log. Returns a line for each rerun; raises
+    MeasurementError when a run has no record."""
+    outcome = _run([(work, name) for name in names], jobs)
     notes = [f"{name}: {note}" for name in names for note in outcome[work, name][0]]
     for name in names:
         if outcome[work, name][1] is not None:
@@ -133,7 +144,7 @@ def run_decks(work, names):
     return notes
 
 
-def equal_caps(work, names):
+def equal_caps(work, names, jobs=None):
     """After run_decks: run again, at the smallest step cap that any of names ended with, each of
     them that ended with a larger one, until all ended with the same cap. The cap's own error is
     a few hundredths of a % of fPTAT, so decks that are compared with each other must share it.
@@ -158,5 +169,5 @@ def equal_caps(work, names):
             with open(path, "w") as out:
                 out.write(text)
             notes.append(f"{name}: run again with a {smallest * 1e9:g} ns step cap, as the decks it is compared with")
-        notes += run_decks(work, behind)
+        notes += run_decks(work, behind, jobs)
     raise MeasurementError(f"{', '.join(names)} did not end with one step cap")

@@ -6,6 +6,8 @@ import sys
 import gdstk
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+from hoiru import design  # noqa: E402
 BUILD = os.path.join(os.path.dirname(HERE), "build", "layout")
 PCELL_DIR = os.path.join(BUILD, "pcells")
 GDS = os.path.join(os.path.dirname(HERE), "build", "gds", "ptat_core.gds")
@@ -299,7 +301,7 @@ CS2_GRID = ["xxxxxxx",
             "sxxxxxx"]
 CAP_SIZE = 7.0
 CS_HEIGHT = 3.6                  # Cs is 7 um by 3.6 um, at the bottom of its slot
-CS2_UNITS = 23
+CS2_UNITS = design.cs2_units()  # from spice/ptat_core.spice, which LVS compares this layout with
 CAP_PITCH_X = CAP_SIZE + 4.5
 CAP_PITCH_Y = CAP_SIZE + 2.0
 CAP_NETS = {"c": "cs2", "x": "vss", "s": "s"}

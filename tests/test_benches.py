@@ -35,6 +35,15 @@ def test_loop_code_and_power(square_wave):
     assert figures["active_uw"] == pytest.approx(6.0, rel=1e-6)
 
 
+def test_settled_window_reads_the_same_code(square_wave):
+    # 32 cycles from 44 us fit inside a record that ends at 80 us
+    data = loop_record(square_wave, 466.7e3, stop=80e-6)
+    figures = benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD, benches.SETTLED_WINDOW)
+    assert figures["code"] == pytest.approx(4096 * 0.4667, rel=1e-4)
+    with pytest.raises(MeasurementError, match="past the last edge"):
+        benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD, benches.CODE_WINDOW)
+
+
 def test_loop_code_doubles_with_frequency(square_wave):
     low = benches.loop_figures(loop_record(square_wave, 300e3), FREF, VREF, VDD, RELEASE, HELD)
     high = benches.loop_figures(loop_record(square_wave, 600e3), FREF, VREF, VDD, RELEASE, HELD)
@@ -61,8 +70,9 @@ def test_loop_refuses_drifting_frequency(approach_edges):
     fptat = np.concatenate(([0.0], fptat))
     data = {"time": time, "v(fptat)": fptat, "v(xdut.y)": np.full_like(time, VREF),
             HELD: np.full_like(time, VREF), "i(vdd)": np.zeros_like(time)}
-    with pytest.raises(benches.NotWorking, match="halves"):
-        benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD)
+    for window in (benches.CODE_WINDOW, benches.SETTLED_WINDOW):
+        with pytest.raises(benches.NotWorking, match="halves"):
+            benches.loop_figures(data, FREF, VREF, VDD, RELEASE, HELD, window)
 
 
 def test_loop_refuses_stopped_clock(square_wave):
@@ -361,7 +371,8 @@ def test_start_half_supply_on_the_ramp():
 
 
 def test_start_half_supply_after_the_ramp():
-    figures = benches.ptat_start_figures(ramp_record(110e-6), FREF, 27.0, CS2, 100e-6)
+    # the core turns on 2 us after the ramp and settles within its final window, 24 to 32 us on
+    figures = benches.ptat_start_figures(ramp_record(102e-6), FREF, 27.0, CS2, 100e-6)
     assert figures["half_supply_v"] == pytest.approx(VDD, abs=1e-6)
     assert figures["start_us"] > 10
 

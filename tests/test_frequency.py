@@ -7,6 +7,7 @@ from hoiru.frequency import (
     crossings,
     cycle_average,
     edge_count_frequency,
+    fitted_frequency,
     last_outside,
     settle_time,
     sliding_windows,
@@ -135,6 +136,53 @@ def test_window_past_the_record_is_refused(square_wave, fref):
         window_frequency(edges, 0.1e-6, 8, fref)
     with pytest.raises(MeasurementError, match="not after start"):
         edge_count_frequency(edges, 20e-6, 20e-6)
+
+
+# FITTED FREQUENCY
+def wobbling_edges(frequency, fref, amplitude, stop=150e-6):
+    """Rising edges of a clock at frequency whose phase wobbles by amplitude seconds in step with
+    fref, as a ring in a loop that corrects it once a reference cycle."""
+    nominal = 0.3e-6 + np.arange(int(stop * frequency)) / frequency
+    return nominal + amplitude * np.sin(2 * np.pi * fref * nominal)
+
+
+@pytest.mark.parametrize("frequency", [466.7e3, GOLDEN])
+def test_fitted_frequency_averages_a_wobble(fref, frequency):
+    edges = wobbling_edges(frequency, fref, 5e-9)
+
+    # the edges sample the wobble, so over a short window it aliases into a slow one; 32 cycles
+    # hold it near 1e-4 for a wobble of 0.25 % of the period
+    for start, cycles in ((70e-6, 64), (45e-6, 32), (100.5e-6, 32)):
+        assert fitted_frequency(edges, start, cycles, fref) == pytest.approx(frequency, rel=2e-4)
+
+
+def test_fitted_double_frequency_reads_double(fref):
+    slow = wobbling_edges(466.7e3, fref, 5e-9)
+    fast = wobbling_edges(2 * 466.7e3, fref, 5e-9)
+
+    ratio = fitted_frequency(fast, 45e-6, 32, fref) / fitted_frequency(slow, 45e-6, 32, fref)
+
+    assert ratio == pytest.approx(2.0, rel=1e-4)
+
+
+def test_fitted_frequency_of_a_ramp_is_its_middle(fref):
+    # period 2.0 us at the first edge, shrinking 0.2 % a period: the fit reads the middle
+    periods = 2.0e-6 * (1 - 0.002) ** np.arange(80)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    start, cycles = 20.5e-6, 32
+    middle = np.interp(start + cycles / fref / 2, edges[1:], 1 / periods)
+    assert fitted_frequency(edges, start, cycles, fref) == pytest.approx(middle, rel=2e-3)
+
+
+def test_fitted_frequency_refuses_a_short_or_stopped_record(fref):
+    edges = wobbling_edges(466.7e3, fref, 5e-9, stop=100e-6)
+
+    with pytest.raises(MeasurementError, match="past the last edge"):
+        fitted_frequency(edges, 70e-6, 64, fref)
+    with pytest.raises(MeasurementError, match="a fit needs at least 4"):
+        fitted_frequency(edges, 10e-6, 6, fref)
+    with pytest.raises(MeasurementError, match="NaN or inf"):
+        fitted_frequency(np.where(edges > 50e-6, np.nan, edges), 20e-6, 16, fref)
 
 
 # SLIDING WINDOWS AND SETTLING

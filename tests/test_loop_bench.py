@@ -28,6 +28,18 @@ def test_deck_names_carry_temperature_and_supply():
     assert loop.deck_name(85.0, 1.32) == "loop_85c_1320mv"
 
 
+@pytest.mark.parametrize("temp, vdd", [(27, 1.2), (0, 1.08), (85, 1.32)])
+def test_only_the_trim_reference_deck_runs_the_code_window(temp, vdd):
+    for setting in loop.deck_settings(temp, vdd):
+        stop = loop.deck_stop(setting, 1e6)
+        if setting == (27.0, 1.2):
+            assert loop.deck_window(setting) == (40e-6, 64)
+            assert stop == pytest.approx(108e-6)
+        else:
+            assert loop.deck_window(setting) == (44e-6, 32)
+            assert stop == pytest.approx(80e-6)
+
+
 # ROWS FROM THE DECKS
 
 def figures_at(corner_temp, corner_vdd, low=1.0, high=1.0, code_85c_own=None):

@@ -30,6 +30,15 @@ FAKE = textwrap.dedent("""\
     deck = open(sys.argv[2]).read()
     cap = re.search(r"^tran \\S+ \\S+ \\S+ (\\S+)", deck, re.M).group(1)
     stops = re.search(r"^\\* stop_caps (.*)$", deck, re.M)
+    if "* one_at_a_time" in deck:
+        import os, time
+        try:
+            os.close(os.open("busy", os.O_CREAT | os.O_EXCL))
+        except FileExistsError:
+            print("Error: another deck is running")
+            sys.exit(1)
+        time.sleep(0.3)
+        os.remove("busy")
     if "* missing_model" in deck:
         print("Error: unknown model sg13_lv_nmos")
         sys.exit(1)
@@ -75,6 +84,18 @@ def test_halved_cap_rewrites_only_the_tran_line():
     halved = ngspice.with_step_cap(DECK, ngspice.step_cap(DECK) / 2)
     assert ngspice.step_cap(halved) == pytest.approx(0.5e-9)
     assert halved.replace("tran 10n 108u 0 0.5n", "tran 10n 108u 0 1n") == DECK
+
+
+def test_stop_time_rewrites_only_the_tran_line():
+    shorter = ngspice.with_stop_time(DECK, 80e-6)
+    assert "tran 10n 80u 0 1n" in shorter
+    assert ngspice.step_cap(shorter) == pytest.approx(1e-9)
+    assert shorter.replace("tran 10n 80u 0 1n", "tran 10n 108u 0 1n") == DECK
+
+
+def test_stop_time_of_a_deck_without_one_capped_tran_fails():
+    with pytest.raises(MeasurementError, match="tran lines"):
+        ngspice.with_stop_time(DECK.replace("tran 10n 108u 0 1n", "tran 10n 108u"), 80e-6)
 
 
 # DECK FROM HEADER AND NETLIST
@@ -188,6 +209,20 @@ def test_other_failure_is_not_repeated(fake_ngspice):
     with pytest.raises(MeasurementError, match="ngspice failed on loop.sp"):
         ngspice.run_decks(str(fake_ngspice), ["loop"])
     assert not (fake_ngspice / "loop.stop1.log").exists()
+
+
+def test_one_job_runs_the_decks_one_at_a_time(fake_ngspice):
+    for name in ("low", "nominal", "high"):
+        write_deck(fake_ngspice, name, "* one_at_a_time\n")
+    assert ngspice.run_decks(str(fake_ngspice), ["low", "nominal", "high"], jobs=1) == []
+
+
+def test_decks_without_a_limit_run_at_once(fake_ngspice):
+    # the probe of the stand-in sees the other deck running, so one of the two fails
+    for name in ("low", "high"):
+        write_deck(fake_ngspice, name, "* one_at_a_time\n")
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        ngspice.run_decks(str(fake_ngspice), ["low", "high"])
 
 
 def test_missing_deck_fails(fake_ngspice):

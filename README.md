@@ -30,7 +30,9 @@ with Cs2:Cs1 = 23:5 units of 7 um x 7 um cap_cmim. The kit's unit already holds 
 fringe, so the drawn Cs2 adds only its wiring (about 43 fF, 2.5 %). Cs1 is still a schematic
 device with estimated wiring. When it is drawn in the same array as Cs2, its own wiring and the
 shared unit's mismatch enter the ratio, so the code will move and the count of Cs2 will be set
-again there.
+again there. Each count is written once, in the netlist that LVS compares the layout with: the
+layout script, the core benches and the model read it from there (`hoiru/design.py`).
+
 Design notes are in `doc/`: the review of the
 plan (`doc/design_review.rst`), the failures met and their fixes (`doc/failures.rst`), the
 device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`doc/crossings.rst`).
