@@ -49,8 +49,8 @@ without a limit is printed only.
 Run
 ---
 
-This file was written by ``make crossings`` from the run of 2026-12-24 23:34 UTC at commit
-75f19948f5f6 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
+This file was written by ``make crossings`` from the run of 2026-12-25 03:29 UTC at commit
+10f54c5d2ba5 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
 bench below at every crossing, and
 ``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited
 with status 0. signoff labels every figure as from the schematic, because each bench
