@@ -18,10 +18,10 @@ TRIM_TEMPERATURE = 27.0
 NOMINAL_VDD = 1.2
 SUPPLIES = (1.08, 1.2, 1.32)
 MODEL_CORNER = "tt_1p20V_27C"
+RECORD_MARGIN = 3e-6    # after a deck's window, for the fPTAT edge that closes it
 # The three corners' loop benches run at once, beside the other benches, so each runs a third of
 # the cores' worth of decks at a time. 24 decks of 15 us on 8 cores took 51.4 s of CPU each, and
 # 8 of them 39.2 s.
-RECORD_MARGIN = 3e-6
 LOOP_JOBS = max(1, len(os.sched_getaffinity(0)) // 3)
 
 

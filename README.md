@@ -69,6 +69,14 @@ signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table wit
 | late_fref (own row) | at most 20 us | 13 to 14 us | all | transistors | met |
 | fref_dropout (own row) | at most 50 us | 46 us | tt | transistors | met |
 
+Every whole-loop row reads the `loop` bench (`benches/loop.py`). At each corner it runs, in its own
+run folder and a third of the cores' worth at a time, one deck from the pd release for each
+setting its rows need (6 at tt, 8 at ss, 7 at ff). fPTAT is the inverse slope of a straight line
+fitted to the times of its edges: over 64 fREF cycles from 40 us in the trim's reference deck
+(27 C, 1.2 V), as code_typ is defined, and over 32 cycles from 44 us in every other deck, whose
+record then ends at 80 us. Each window's two halves must agree within 0.1 %, and y and the held
+vctl must sit at their lock values.
+
 The supply row is met at every corner since XSG, the switch that empties Cs2, was narrowed to
 6 um so that its charge on Cs2 balances XSR's (`doc/failures.rst`). Every loop deck of that run
 ran to its end with the 1 ns step cap, so none ran again with another cap. The planted faults
