@@ -78,10 +78,12 @@ most of a budget, and *low* where it only costs margin.
      - high
      - Benches print no figure unless the circuit is seen working (Iptat within 25 % of
        fREF Cs2 n_eff VT ln 8 with the design's n_eff of 1.11, mean Y within 2 mV of vref, held
-       vctl within 100 mV, window halves within 0.1 %). ptat_start reads a dead core as unsettled
-       over its whole record, and integrator_ac gives a railed or positive-feedback loop no margin,
-       so a planted fault fails its row instead of leaving it without a figure.
-     - Faults ``dead_startup`` (row ``startup``) and ``swapped_integrator`` (row
+       vctl within 100 mV, window halves within 0.1 %). ptat_start and ptat_settle read a dead
+       core, or one still moving at the end of its record, as unsettled over the whole record, and
+       integrator_ac gives a railed or positive-feedback loop no margin, so a planted fault fails
+       its row instead of leaving it without a figure.
+     - Faults ``dead_startup`` (row ``core_settle`` of ``signoff/ptat_core.toml``; row ``startup``
+       until the CI time was cut) and ``swapped_integrator`` (row
        ``integrator_stability``; a loop deck with the swap stopped in ngspice before it could
        fail ``code_typ``)
    * - R10

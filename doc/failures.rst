@@ -699,6 +699,24 @@ The rows need those decks at 104 to 108 us each with the 1 ns step cap.
 Not enough: the budget stays open in ``signoff/pending`` (``ci_budget``) with the figures of the
 CI run in the README.
 
+The start-up fault cost more CI time than any other check
+---------------------------------------------------------
+
+*Seen:* in the CI run at ad16d84 the planted ``dead_startup`` ran ``ptat_start`` at the three
+corners after the rows, 3.3 to 3.8 minutes each with little else running, against about 1.3 for
+the live core: the dead core crawls through the 134 us deck. Planted on ``core_settle`` instead,
+the same patch first gave no figure, because ``ptat_settle`` printed none for a core that never
+reached its current (tt, ss) or still moved at the end of its record (ff, where the core starts
+late on leakage), and ``signoff`` counts a row without a figure as no catch.
+
+*Cause:* the fault ran on the slow-ramp deck, the longest core deck, and ``ptat_settle`` refused a
+dead core where ``ptat_start`` read it as unsettled.
+
+*Fix:* ``ptat_settle`` reads a dead core, or one still moving at the end, as unsettled over its
+whole record (33 us), as ``ptat_start`` does, and the fault is planted on ``core_settle`` in
+``signoff/ptat_core.toml``. ``signoff run signoff/ptat_core.toml`` then caught it at every corner
+in 46 s, 135 s of CPU for the three runs.
+
 A 2 ns step cap and the KLU solver were not kept
 ------------------------------------------------
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from hoiru.frequency import (
+    NeverSettled,
     crossings,
     cycle_average,
     fitted_frequency,
@@ -205,15 +206,21 @@ def ptat_final(data, fref, temp_c, cs2, origin):
 
 
 def ptat_settle_figures(data, fref, temp_c, cs2, release):
-    ends, means, final = ptat_final(data, fref, temp_c, cs2, release)
     time = column(data, "time")
+    try:
+        ends, means, final = ptat_final(data, fref, temp_c, cs2, release)
+        settle = last_outside(ends, means, final, 0.01, release)
+    except (NotWorking, NeverSettled):
+        # a core that never reached its current, or still moves at the end, reads as unsettled
+        # over the whole record, as in ptat_start_figures
+        return {"settle_us": (time[-1] - release) * 1e6}
     start, stop = (release + t for t in PTAT_FINAL_WINDOW)
     vt = thermal_voltage(temp_c)
     vr = mean_between(time, column(data, "v(xdut.r)"), start, stop)
     vd1 = mean_between(time, column(data, "v(xdut.d1)"), start, stop)
     vd2 = mean_between(time, column(data, "v(xdut.d2)"), start, stop)
     return {
-        "settle_us": last_outside(ends, means, final, 0.01, release) * 1e6,
+        "settle_us": settle * 1e6,
         "iptat_na": final * 1e9,
         "n_eff": vr / (vt * math.log(8)),
         "vds_m1_vt": vd1 / vt,
@@ -254,12 +261,14 @@ def half_supply(data, final):
 def ptat_start_figures(data, fref, temp_c, cs2, ramp_end):
     try:
         ends, means, final = ptat_final(data, fref, temp_c, cs2, ramp_end)
-    except NotWorking:
-        # a core that never reached its current reads as unsettled over the whole record
+        start = last_outside(ends, means, final, 0.01, ramp_end)
+    except (NotWorking, NeverSettled):
+        # a core that never reached its current, or still moves at the end, reads as unsettled
+        # over the whole record
         time = column(data, "time")
         return {"start_us": (time[-1] - ramp_end) * 1e6}
     return {
-        "start_us": last_outside(ends, means, final, 0.01, ramp_end) * 1e6,
+        "start_us": start * 1e6,
         "iptat_na": final * 1e9,
         "half_supply_v": half_supply(data, final),
     }

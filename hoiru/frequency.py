@@ -145,11 +145,15 @@ def settle_time(window_ends, values, final, tolerance, origin):
     return float(window_ends[first] - origin)
 
 
+class NeverSettled(MeasurementError):
+    """The last sample of a series is still outside the tolerance of its final value."""
+
+
 def last_outside(times, values, final, tolerance, origin):
     times, values = _series(times, values, "times")
     inside = _within(values, final, tolerance)
     if not inside[-1]:
-        raise MeasurementError(
+        raise NeverSettled(
             f"never settled: the last sample (at {times[-1]:.9g} s) is {values[-1]:.6g}, "
             f"outside {tolerance:g} of {final:.6g}"
         )

@@ -137,10 +137,30 @@ def test_ptat_settle_time_and_neff():
     assert figures["vds_m2_vt"] < figures["vds_m1_vt"]
 
 
-def test_ptat_dead_core_gives_no_figure():
+def test_ptat_dead_core_reads_unsettled_over_the_record():
     cs2 = 24 * 74.6e-15
+    figures = benches.ptat_settle_figures(ptat_record(1e-12, 2e-6, 34e-6), FREF, 27.0, cs2, RELEASE)
+    assert figures == {"settle_us": pytest.approx(33.0)}
+
+
+def test_ptat_core_still_rising_at_the_end_reads_unsettled():
+    cs2 = 24 * 74.6e-15
+    final = FREF * cs2 * benches.thermal_voltage(27.0) * math.log(8) * 1.1
+    # with a 10 us time constant the last cycle is still more than 1 % off the mean of 24 to 32 us
+    figures = benches.ptat_settle_figures(ptat_record(final, 10e-6, 34e-6), FREF, 27.0, cs2, RELEASE)
+    assert figures == {"settle_us": pytest.approx(33.0)}
+    # with a 2 us one it settles in about 9 us
+    figures = benches.ptat_settle_figures(ptat_record(final, 2e-6, 34e-6), FREF, 27.0, cs2, RELEASE)
+    assert 8 < figures["settle_us"] < 11
+
+
+def test_ptat_core_30_pct_low_reads_unsettled():
+    cs2 = 24 * 74.6e-15
+    final = FREF * cs2 * benches.thermal_voltage(27.0) * math.log(8) * 1.1
+    figures = benches.ptat_settle_figures(ptat_record(0.7 * final, 2e-6, 34e-6), FREF, 27.0, cs2, RELEASE)
+    assert figures == {"settle_us": pytest.approx(33.0)}
     with pytest.raises(benches.NotWorking, match="25 %"):
-        benches.ptat_settle_figures(ptat_record(1e-12, 2e-6, 82e-6), FREF, 27.0, cs2, RELEASE)
+        benches.ptat_final(ptat_record(0.7 * final, 2e-6, 34e-6), FREF, 27.0, cs2, RELEASE)
 
 
 # SUPPLY
