@@ -8,7 +8,7 @@ logic turns it into a 12-bit code over 4096 cycles of the 1 MHz reference:
     code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
 
 A gain fitted at 27 C (a one-point trim) turns the code into a temperature. The code is near 1894
-at 27 C and 2269 at 85 C at typical, about 6.5 counts a degree (CI run of 2026-12-24 at ee9e6c4).
+at 27 C and 2269 at 85 C at typical, about 6.5 counts a degree (CI run of 2026-12-25 at 3930f68).
 
 Pins
 ----
@@ -97,7 +97,7 @@ plots and the table above from a finished signoff run.
 Limitations
 -----------
 
-- Supply sensitivity meets its 2 %/V limit at every corner (0.57 to 0.91 %/V) but not the
+- Supply sensitivity meets its 2 %/V limit at every corner (0.54 to 0.95 %/V) but not the
   0.8 %/V stretch at tt and ss.
 - After a 100 us supply ramp at ss 0 C 1.08 V the PTAT generator reaches half its current only at
   the end of the ramp and settles 15 us later, against 20 us allowed.

@@ -249,11 +249,12 @@ most of a budget, and *low* where it only costs margin.
    * - G8
      - CI took 203.5 CPU-minutes on 8 cores and 127 minutes on 2, past CI's 120.
      - high
-     - Not met. One ``loop`` bench a corner runs the decks that its rows need, each once, and
-       the dropout deck is its own bench. The CI run of the sources of c373052 took 272 CPU-minutes and 55
-       minutes on 8 cores, about 110 to 135 minutes expected on 2. The loop decks that the rows
-       need cost about 3.3 s of CPU for each us simulated with the cores free, more when the
-       three corners' 21 decks share 8 cores; the analysis is in the README and
+     - Not met. One ``loop`` bench a corner runs the decks that its rows need, each once and two
+       at a time on 8 cores; every deck but the trim's reference reads a fitted 32-cycle window
+       and ends at 80 us; the dropout deck is its own bench; the start-up fault runs on the 34 us
+       core deck. The CI run at 3930f68 took 164 CPU-minutes and 30 minutes on 8 cores (272 and
+       55 before), about 75 to 85 minutes expected on 2. The loop decks cost about 3 s of CPU for
+       each us simulated with the 1 ns step cap; the analysis is in the README and
        ``signoff/pending`` (``ci_budget``), and the runs that would have saved time are recorded
        in ``doc/failures.rst``.
      - The CI time in the README

@@ -696,8 +696,9 @@ The rows need those decks at 104 to 108 us each with the 1 ns step cap.
   0 C the final Iptat moved 0.002 % and the settling time not at all (15 us, ``ptat_start`` 15 us,
   ``ptat_late_fref`` 14 us).
 
-Not enough: the budget stays open in ``signoff/pending`` (``ci_budget``) with the figures of the
-CI run in the README.
+Not enough: the CI run at ad16d84 took 175 CPU-minutes and 32 minutes on 8 cores, and at 3930f68,
+with the start-up fault moved (entry below), 164 and 30, against 130 and 35. The budget stays
+open in ``signoff/pending`` (``ci_budget``) with its analysis.
 
 The start-up fault cost more CI time than any other check
 ---------------------------------------------------------

@@ -41,23 +41,23 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 The PTAT generator is drawn, and every transistor row below simulates its extracted netlist
 (capacitance only) with the other blocks as schematics with estimated wire loads. The figures are
-from the CI run of 2026-12-24 at commit ee9e6c4 on a clean clone (`spec/table.md` of `signoff run
+from the CI run of 2026-12-25 at commit 3930f68 on a clean clone (`spec/table.md` of `signoff run
 signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table with its plots.
 
 | Row | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
-| code_typ | 1805 to 1995 | 1893.6 | tt 27 C | transistors | met |
-| code_85c | 1805 to 4095 | 2253.1 to 2280.1 | all, 85 C | transistors | met |
-| temp_error | +-2.5 C | 0 to +1.99 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
+| code_typ | 1805 to 1995 | 1893.7 | tt 27 C | transistors | met |
+| code_85c | 1805 to 4095 | 2253.3 to 2280.0 | all, 85 C | transistors | met |
+| temp_error | +-2.5 C | 0 to +1.92 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
 | wakeup | at most 50 us | 19 to 30 us (30 us at ss) | all | transistors | met |
 | settle_mismatch | at most 20 us | 15 us in each of 20 samples | ss 0 C 1.08 V | transistors | met |
 | startup | at most 20 us | 1 us (tt, ff), 15 us (ss) | all | transistors | met |
 | integrator_stability | at least 45 deg | 86.8 to 87.7 deg | all | transistors | met |
-| supply_sensitivity | at most 2 %/V | 0.91 (tt), 0.84 (ss), 0.57 (ff) | all, 27 C | transistors | met |
+| supply_sensitivity | at most 2 %/V | 0.95 (tt), 0.84 (ss), 0.54 (ff) | all, 27 C | transistors | met |
 | supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | met at ff, missed at tt and ss (stretch) |
 | powerdown_current | at most 100 nA | 6.83 nA | ff 85 C 1.32 V | transistors | met |
 | active_power | at most 20 uW | 6.25 uW | tt 27 C | transistors | met |
-| model_agreement | +-1 C | -0.05 C | tt | model against transistors | met |
+| model_agreement | +-1 C | -0.18 C | tt | model against transistors | met |
 | model_mismatch_stretch | +-2.5 C | not measured | all | model | open (stretch) |
 | logic_bench | 0 failures | 0 | | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
@@ -80,13 +80,13 @@ vctl must sit at their lock values.
 The supply row is met at every corner since XSG, the switch that empties Cs2, was narrowed to
 6 um so that its charge on Cs2 balances XSR's (`doc/failures.rst`). Every loop deck of that run
 ran to its end with the 1 ns step cap, so none ran again with another cap. The planted faults
-`dead_startup` (in the schematic and the layout), `swapped_integrator` and
-`logic_valid_set_only` were caught. `signoff/ptat_core.toml` ended SIGNOFF PASS: lock, DRC, LVS,
-extraction, the core's row core_settle (13 to 15 us at the three corners, on the extraction), the
-clocks' largest coupling to the core's quiet nets (0.46 fF, cs2 to phr2, against 0.5 fF) and the
-planted layout fault `m2_source_on_d2`, which fails LVS. The hoiru configuration ended SIGNOFF
-PASS. `signoff/pending` still lists the parts not built yet, the CI budget and the antenna
-check's tool gap.
+`swapped_integrator` and `logic_valid_set_only` were caught. `signoff/ptat_core.toml` ended
+SIGNOFF PASS: lock, DRC, LVS, extraction, the core's row core_settle (13 to 15 us at the three
+corners, on the extraction), the clocks' largest coupling to the core's quiet nets (0.46 fF, cs2
+to phr2, against 0.5 fF), the planted layout fault `m2_source_on_d2`, which fails LVS, and the
+planted circuit fault `dead_startup` (in the schematic and the layout), which fails core_settle at
+every corner. The hoiru configuration ended SIGNOFF PASS. `signoff/pending` still lists the parts
+not built yet, the CI budget and the antenna check's tool gap.
 
 ## Model
 
@@ -173,28 +173,31 @@ and the CPU time of all its processes. On this machine (8 cores):
 | d7e4553, two rerun caps (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 93 min | 398 CPU-minutes |
 | 8c7dacb, shared loop decks without edge steps, with the model, logic and flow (SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 40 min | 190 CPU-minutes |
 | 637a753, the same benches with the datasheet's sources added (same figures, SIGNOFF OPEN hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 47 min | 220 CPU-minutes |
-| ee9e6c4, one loop bench, no shared decks, the balanced switches (SIGNOFF PASS hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes) | 55 min | 272 CPU-minutes |
+| c373052's sources, one loop bench, no shared decks, the balanced switches (SIGNOFF PASS hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes; run before those sources were committed under their present hashes) | 55 min | 272 CPU-minutes |
+| ad16d84, fitted 32-cycle windows, a third of the cores' decks at a time per loop bench, shorter dropout and core records (same verdicts) | 32 min | 175 CPU-minutes |
+| 3930f68, the start-up fault on core_settle (same verdicts) | 30 min | 164 CPU-minutes |
 
-The last run (GNU time around `.ci/run`: 16224 s user, 95 s system, 54 min 44 s wall) spent
-about 4 minutes on the packages, the device tables, pytest and the antenna check, 43.5 minutes
-on the rows of `signoff/hoiru.toml`, 8 minutes on its planted faults and 1 minute on
-`signoff/ptat_core.toml`. Each `loop` bench runs its 6 to 8 decks side by side, and signoff
-counts a bench as one job, so the three corners' 21 loop decks ran beside the core's mismatch
-samples and the other benches with a load near 27 on 8 cores. Each loop deck then took about
-8 CPU-minutes against about 6 when run with the cores free. The `loop` benches ended 27 minutes
-into the rows. The dropout deck (276 us, about 15 CPU-minutes) started only then, and ran nearly alone
-for 15 minutes; its row is the last one, and signoff appears to start benches in the order of
-the rows (an earlier run's finding, not tested here).
+The last run (GNU time around `.ci/run`: 9783 s user, 70 s system, 29 min 59.6 s wall) spent
+about 2 minutes on the packages, the device tables, pytest and the antenna check, 22.4 minutes
+on the rows of `signoff/hoiru.toml`, 4 minutes on its planted faults and 2 minutes on
+`signoff/ptat_core.toml` with its two faults. The three `loop` benches ran from the start of the
+rows to 18.5, 21 and 22 minutes into them (tt, ff, ss), each with two decks at a time (tt with
+the model's block decks beside them). 10 to 13 ngspice runs were under way and the load sat near
+12 to 13.5 on 8 cores for the first 12.5 minutes, then fewer runs as the loop benches
+ended. The dropout deck started 11.5 minutes into the rows, when the counter's Icarus bench
+ended (6 minutes under load), and ended with the loop benches. The faults end with the planted
+copy of that Icarus bench, 4 minutes nearly alone.
 
-This is past the budget of 130 CPU-minutes and 35 minutes on 8 cores, and it stays open in
-`signoff/pending` (`ci_budget`) with its analysis. On a 2-core machine the decks would run with
-less contention, so the run would take about 110 to 135 minutes (220 to 272 CPU-minutes on two
-cores), at or past the 120 minutes that CI allows. That was estimated, not measured here.
+This is past the budget of 130 CPU-minutes, and within the 35 minutes on 8 cores. It stays open
+in `signoff/pending` (`ci_budget`) with its analysis. On a 2-core machine each loop bench runs one
+deck at a time and the load stays near the cores, so the run should take about 150 CPU-minutes
+and 75 to 85 minutes, inside the 120 minutes that CI allows. That is estimated from the CPU times
+above, not measured here.
 
 ## Use
 
 ```
-make            # the loop at tt 1.2 V 27 C: prints code, fptat_khz and temperature_c
+make            # the loop bench at tt: the code and the temperature trimmed at 27 C, at 0, 27, 55 and 85 C, and every other loop figure
 make test       # what CI runs: device tables, pytest, signoff run on every configuration, the pending list
 make layout     # the drawn PTAT core: build/gds/ptat_core.gds and doc/ptat_core_layout.png
 make crossings  # outside CI: each block's shortest bench at the six crossings, written to doc/crossings.rst
