@@ -27,7 +27,9 @@ module logic_tb;
     logic        valid;
     logic [1:0]  seq;
 
-    hoiru_model model (.pd(pd), .fref(fref), .fptat(fptat));
+    // The model steps 20 ns here, not its 5 ns: the loop moves over microseconds and each fptat
+    // edge is placed inside its step, and the run took 52 s of CPU against 199 s.
+    hoiru_model #(.STEP(20.0e-9)) model (.pd(pd), .fref(fref), .fptat(fptat));
 
     hoiru_counter dut (
         .clk_ref(fref), .clk_ptat(clk_ptat), .rst_n(rst_n), .pd(pd),

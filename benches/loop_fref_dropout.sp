@@ -1,7 +1,7 @@
 Hoiru loop through a 100 us stop of fref after lock
 .include spice/hoiru_analog.spice
 .option num_threads=1
-.options method=gear reltol=1e-3 rshunt=1e12
+.options method=gear reltol=1e-3 rshunt=1e12 trtol=3
 
 * SUPPLY AND PINS
 * fref runs 48 cycles, the loop locks in about 35 us, then fref is held low behind its 1 kOhm
@@ -20,13 +20,16 @@ Rvref vref_src vref 10k
 Xdut vdd 0 pd fref vref fptat hoiru_analog
 Cload fptat 0 10f
 
-* The step is capped at 1 ns. A longer step that lands on a fast edge inside a nonoverlap or the
-* ring can turn every PSP device's operating point into NaN, and ngspice then stops. A run that
+* The step is capped at 2 ns. A longer step that lands on a fast edge inside a nonoverlap or the
+* ring can turn every PSP device's operating point into NaN, and ngspice then stops (a 3 ns cap
+* stopped at the release). trtol=3 instead of 7 lets the truncation error set the steps at the
+* edges: against 0.5 ns, fPTAT sat within 0.033 % in six supply decks at ss and ff, where a plain
+* 1 ns cap was off by up to 0.089 %, at four fifths of its CPU time (doc/failures.rst). A run that
 * stops all the same runs again with other caps (hoiru/ngspice.py). The record ends after the final
 * window, 32 fREF cycles from 60 us after fref returns, and the fPTAT edge after it.
 .control
 save v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)
-tran 10n 244u 0 1n
+tran 10n 244u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata loop_fref_dropout.txt v(fptat) v(fref) v(xdut.y) v(xdut.xvco.hold) v(xdut.xcore.s)

@@ -797,3 +797,56 @@ and a simulator without metastability cannot show what the second flop is for.
 *Fix:* the planted logic fault is a different slip that the bench does catch: valid no longer
 cleared for a count outside 1000 to 4094 (``tests/faults/logic_valid_set_only.patch``, nine
 failures). The synchroniser's depth is held by review of the RTL only.
+
+The core decks spent most of their time points in the edge steps
+----------------------------------------------------------------
+
+*Seen:* ``signoff sim signoff/hoiru.toml ptat_settle --corner ss_1p08V_0C`` (20 mismatch samples
+of 34 us) took 812 s of CPU at 78de697. Sample 1 had 28253 time points: about 370 in the
+80 ns after each fref edge and about 90 in the rest of each 1 us cycle.
+
+*Cause:* each corner of the edge-step PWL is a breakpoint, and ngspice's first step after a
+breakpoint is a tenth of the spacing to the next one, after which each step may at most double.
+With 1 ns between corners that is about 4.6 points in each ns, where one step of 1 ns was meant.
+
+*Fix:* corners every 2.5 ns over the same 80 ns (``scripts/edge_steps.py``): steps of 0.25, 0.5,
+1 and 0.75 ns, never over 1 ns, at 4 points for each 2.5 ns. The same bench then took 485 s of
+CPU, every sample settled in 15 us as before, and Iptat read 102.99 to 108.25 nA against 102.98
+to 108.27 nA. ``ptat_start`` and ``ptat_late_fref`` at ss took 168 s against 250 s, with the
+same start-up (15 us) and late-fref (14 us) figures.
+
+The 1 ns step cap was no more accurate than 2 ns
+------------------------------------------------
+
+*Seen:* the three supply decks of the loop (27 C at 1.08, 1.2 and 1.32 V) from the CI run at
+3930f68, at ss and ff, were run again alone with other step settings. Against a 0.5 ns cap, whose
+ff 1.08 V deck had a mean fPTAT period over 34 to 58 us within 0.006 % of a 0.25 ns cap's, fPTAT
+over the bench's own windows was off by:
+
+- 1 ns cap (the decks of that CI run): -0.020, +0.001 and -0.036 % at ss, -0.055, -0.089 and
+  -0.042 % at ff;
+- 2 ns cap: -0.067, +0.001 and -0.004 % at ss, -0.010, 0.000 and -0.020 % at ff;
+- 2 ns cap with the 2.5 ns edge steps (ff only): +0.009, +0.004 and -0.104 %;
+- 2 ns cap with ``trtol=3``: +0.003, +0.033 and +0.018 % at ss, +0.013, -0.006 and +0.025 % at ff.
+
+At 1.08 V alone, ``trtol=1`` with a 2 ns cap read +0.006 % (ss) and +0.020 % (ff), with 3 ns
++0.008 and +0.016 %, with 5 ns it stopped on the NaN at 45.44 us at ss (+0.023 % at ff), and
+``chgtol=1e-16`` with 2 ns +0.008 and +0.015 %. A plain 3 ns cap stopped at 1.64 us. The ss
+1.08 V deck took 203 s of CPU with the 1 ns cap, 156 s with 2 ns, 164 s with 2 ns and
+``trtol=3``, 198 s with 2 ns and ``trtol=1`` and 243 s with 2 ns and ``chgtol=1e-16``.
+
+So the supply figure of the CI runs carried an error of the size of its own differences: with
+0.5 ns it reads 0.67 %/V at ss and 0.65 %/V at ff, with 1 ns 0.84 and 0.54 %/V, and with 2 ns and
+``trtol=3`` 0.92 and 0.41 %/V. The entry above, which kept the 1 ns cap because 2 ns moved the
+figure, did not know the 1 ns cap's own error.
+
+*Cause:* with its defaults (``trtol=7``) ngspice's truncation test lets through steps whose charge
+error is larger than the 0.01 % that these figures need, so below the test's own step the error
+depends on where the capped steps fall against the edges. Why a 1 ns cap came out worse than
+2 ns was not examined; 1 ns divides the 1 us fREF period, so its steps meet every fref edge at
+the same place, which may keep their error from averaging out.
+
+*Fix:* the loop decks and the dropout deck take ``trtol=3`` and a 2 ns cap: within 0.033 % of
+0.5 ns in the six decks, at 0.81 of the 1 ns cap's CPU time. The supply figure still carries
+about 0.3 %/V of time-step error (0.033 % over 0.12 V), which the README states beside it. A deck
+that stops on the NaN runs again at 1.8, 2.2 and 1 ns.
