@@ -809,11 +809,17 @@ of 34 us) took 812 s of CPU at 78de697. Sample 1 had 28253 time points: about 37
 breakpoint is a tenth of the spacing to the next one, after which each step may at most double.
 With 1 ns between corners that is about 4.6 points in each ns, where one step of 1 ns was meant.
 
-*Fix:* corners every 2.5 ns over the same 80 ns (``scripts/edge_steps.py``): steps of 0.25, 0.5,
-1 and 0.75 ns, never over 1 ns, at 4 points for each 2.5 ns. The same bench then took 485 s of
-CPU, every sample settled in 15 us as before, and Iptat read 102.99 to 108.25 nA against 102.98
-to 108.27 nA. ``ptat_start`` and ``ptat_late_fref`` at ss took 168 s against 250 s, with the
-same start-up (15 us) and late-fref (14 us) figures.
+*Fix:* corners every 2 ns over the same 80 ns (``scripts/edge_steps.py``): steps of 0.2, 0.4, 0.8
+and 0.6 ns, at 4 points for each 2 ns. The same bench then took 528 s of CPU, every sample
+settled in 15 us as before, and Iptat read 102.97 to 108.23 nA against 102.98 to 108.27 nA.
+
+Corners every 2.5 ns (steps up to 1 ns) were tried first: that bench took 485 s with the same
+settling, and ``ptat_start`` and ``ptat_late_fref`` at ss took 168 s against 250 s with the same
+start-up (15 us) and late-fref (14 us) figures, but in the CI run at b8c6d30 ``ptat_start`` at ff
+stopped on the NaN at 99.803 us, 3 ns after an fref edge, so startup had no figure and hoiru
+ended SIGNOFF FAIL. That deck run alone stopped at the same instant with 2.5 ns, and ran to the
+end with 2 ns (135 s of CPU), with 1 ns for the first 10 ns and 2.5 ns after (136 s) and with
+the 1 ns corners of before (193 s).
 
 The 1 ns step cap was no more accurate than 2 ns
 ------------------------------------------------
