@@ -8,7 +8,7 @@ logic turns it into a 12-bit code over 4096 cycles of the 1 MHz reference:
     code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
 
 A gain fitted at 27 C (a one-point trim) turns the code into a temperature. The code is near 1894
-at 27 C and 2269 at 85 C at typical, about 6.5 counts a degree (CI run of 2026-12-25 at 3930f68).
+at 27 C and 2269 at 85 C at typical, about 6.5 counts a degree (CI run of 2026-12-25 at a4e67ac).
 
 Pins
 ----
@@ -97,8 +97,9 @@ plots and the table above from a finished signoff run.
 Limitations
 -----------
 
-- Supply sensitivity meets its 2 %/V limit at every corner (0.54 to 0.95 %/V) but not the
-  0.8 %/V stretch at tt and ss.
+- Supply sensitivity meets its 2 %/V limit at every corner (0.38 to 0.92 %/V) but not the
+  0.8 %/V stretch at ss. Each figure carries about 0.3 %/V of the simulator's time-step error
+  (fPTAT within 0.033 % of a 0.5 ns step cap, over a 0.12 V step).
 - After a 100 us supply ramp at ss 0 C 1.08 V the PTAT generator reaches half its current only at
   the end of the ramp and settles 15 us later, against 20 us allowed.
 - Cs1 is not drawn yet. When it is drawn beside Cs2 its wiring enters the gain, and the code moves.

@@ -41,23 +41,23 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 The PTAT generator is drawn, and every transistor row below simulates its extracted netlist
 (capacitance only) with the other blocks as schematics with estimated wire loads. The figures are
-from the CI run of 2026-12-25 at commit 3930f68 on a clean clone (`spec/table.md` of `signoff run
+from the CI run of 2026-12-25 at commit a4e67ac on a clean clone (`spec/table.md` of `signoff run
 signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table with its plots.
 
 | Row | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
-| code_typ | 1805 to 1995 | 1893.7 | tt 27 C | transistors | met |
-| code_85c | 1805 to 4095 | 2253.3 to 2280.0 | all, 85 C | transistors | met |
-| temp_error | +-2.5 C | 0 to +1.92 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
+| code_typ | 1805 to 1995 | 1894.2 | tt 27 C | transistors | met |
+| code_85c | 1805 to 4095 | 2254.8 to 2280.3 | all, 85 C | transistors | met |
+| temp_error | +-2.5 C | 0 to +1.80 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
 | wakeup | at most 50 us | 19 to 30 us (30 us at ss) | all | transistors | met |
 | settle_mismatch | at most 20 us | 15 us in each of 20 samples | ss 0 C 1.08 V | transistors | met |
 | startup | at most 20 us | 1 us (tt, ff), 15 us (ss) | all | transistors | met |
 | integrator_stability | at least 45 deg | 86.8 to 87.7 deg | all | transistors | met |
-| supply_sensitivity | at most 2 %/V | 0.95 (tt), 0.84 (ss), 0.54 (ff) | all, 27 C | transistors | met |
-| supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | met at ff, missed at tt and ss (stretch) |
+| supply_sensitivity | at most 2 %/V | 0.38 (tt), 0.92 (ss), 0.41 (ff), each +-0.3 of time-step error | all, 27 C | transistors | met |
+| supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | met at tt and ff, missed at ss (stretch) |
 | powerdown_current | at most 100 nA | 6.83 nA | ff 85 C 1.32 V | transistors | met |
 | active_power | at most 20 uW | 6.25 uW | tt 27 C | transistors | met |
-| model_agreement | +-1 C | -0.18 C | tt | model against transistors | met |
+| model_agreement | +-1 C | +0.29 C | tt | model against transistors | met |
 | model_mismatch_stretch | +-2.5 C | not measured | all | model | open (stretch) |
 | logic_bench | 0 failures | 0 | | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
@@ -77,9 +77,13 @@ fitted to the times of its edges: over 64 fREF cycles from 40 us in the trim's r
 record then ends at 80 us. Each window's two halves must agree within 0.1 %, and y and the held
 vctl must sit at their lock values.
 
+The loop decks run with a 2 ns step cap and `trtol=3`. Against a 0.5 ns cap their fPTAT sat
+within 0.033 % in six supply decks at ss and ff, where the 1 ns cap of earlier runs was off by up
+to 0.089 % (`doc/failures.rst`), so each supply figure carries about 0.3 %/V of time-step error
+(0.033 % over 0.12 V); the figures of the 1 ns runs (0.95, 0.84 and 0.54 %/V) carried as much.
 The supply row is met at every corner since XSG, the switch that empties Cs2, was narrowed to
-6 um so that its charge on Cs2 balances XSR's (`doc/failures.rst`). Every loop deck of that run
-ran to its end with the 1 ns step cap, so none ran again with another cap. The planted faults
+6 um so that its charge on Cs2 balances XSR's (`doc/failures.rst`). In that run one loop deck
+(ff, 0 C, 1.2 V) stopped on the NaN at 8.64 us and ran to its end again with a 1.8 ns cap. The planted faults
 `swapped_integrator` and `logic_valid_set_only` were caught. `signoff/ptat_core.toml` ended
 SIGNOFF PASS: lock, DRC, LVS, extraction, the core's row core_settle (13 to 15 us at the three
 corners, on the extraction), the clocks' largest coupling to the core's quiet nets (0.46 fF, cs2
@@ -103,8 +107,10 @@ at the core's own current, the copy into y, the charge Cs1 takes and the residue
 fPTAT, Cint from a current step, the core's start, decay and restart, and the ring's frequency
 over a vctl staircase. They run beside the loop decks. The model then runs from 0 to 85 C
 (`benches/model.py` compiles and runs it), both are trimmed at 27 C, and the bench prints the
-largest difference of the trimmed temperatures as `model_agreement_c`. The block decks take about
-10 CPU-minutes, most of it a 204 us core deck.
+largest difference of the trimmed temperatures as `model_agreement_c`. The block decks took about
+9 CPU-minutes when timed alone (the four pair decks 228 s, the ring 84 s, the 204 us core deck
+109 s and each settling deck 30 s, with the edge steps 2.5 ns apart; 12 minutes with them 1 ns
+apart).
 
 ## Logic
 
@@ -125,8 +131,8 @@ synchroniser, so a stopped fptat reads 0 and never repeats an old code.
 | seq[1:0] | out | counts delivered codes, so a reader sees updates stop when fref stops |
 
 The first code arrives 4180 fREF cycles after release and one follows every 4116 cycles. The
-Icarus bench (`benches/logic_tb.sv`, run by `benches/logic.py`) drives the counter from the model
-and checks the codes at 0, 27, 55 and 85 C within one count of the model's fPTAT, valid through
+Icarus bench (`benches/logic_tb.sv`, run by `benches/logic.py`) drives the counter from the model,
+stepped every 20 ns there (52 s of CPU against 199 s at the model's own 5 ns), and checks the codes at 0, 27, 55 and 85 C within one count of the model's fPTAT, valid through
 wake-up, after pd and after reset in the middle of a gate, clk_ptat held low after a valid code,
 fref stopped for 100 us, and both clocks at the ends of their ranges. It prints its failures and
 the number of unknown output bits after reset and after pd. The counter goes through the kit's
