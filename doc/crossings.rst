@@ -49,8 +49,8 @@ without a limit is printed only.
 Run
 ---
 
-This file was written by ``make crossings`` from the run of 2026-12-25 03:29 UTC at commit
-10f54c5d2ba5 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
+This file was written by ``make crossings`` from the run of 2026-12-25 08:19 UTC at commit
+928af32b9084 on a clean tree. The target runs ``signoff sim benches/crossings.toml`` on every
 bench below at every crossing, and
 ``scripts/crossings_doc.py`` reads the figures from ``spec/values.csv``. signoff sim exited
 with status 0. signoff labels every figure as from the schematic, because each bench
@@ -74,14 +74,14 @@ PTAT core with its nonoverlap (``ptat_settle``)
      - 139.5
      - 1.133
      - 12.05
-     - 9.517
+     - 9.516
      - met
    * - ff_1p32V_0C
      - 14
-     - 86.43
+     - 86.37
      - 1.112
      - 10.92
-     - 8.304
+     - 8.302
      - met
    * - ff_1p08V_85C
      - 13
@@ -92,24 +92,24 @@ PTAT core with its nonoverlap (``ptat_settle``)
      - met
    * - ss_1p32V_0C
      - 14
-     - 105.9
+     - 106
      - 1.126
      - 11.38
-     - 8.658
+     - 8.66
      - met
    * - ff_wcs_1p08V_85C
      - 14
      - 139.3
      - 1.13
      - 11.98
-     - 9.581
+     - 9.58
      - met
    * - ss_bcs_1p32V_0C
      - 16
-     - 86.41
+     - 86.49
      - 1.113
      - 10.77
-     - 8.072
+     - 8.075
      - met
 
 Integrator amplifier in the integrator's network (``integrator_ac``)
