@@ -157,6 +157,8 @@ most of a budget, and *low* where it only costs margin.
        ``signoff/pending``. Run again with a 0.8 ns cap they met their rows. Every loop-length
        bench now runs its own decks, and a deck that stops runs again with half its cap and then
        one and a half times (``hoiru/ngspice.py``). The cause is still open in ``signoff/pending``.
+       Since b8c6d30 and d224d20 the loop decks cap the step at 2 ns with ``trtol=3`` (nearer a
+       0.5 ns cap than 1 ns was) and the edge steps are 2 ns apart (steps of at most 0.8 ns).
      - Every loop-length bench at every corner in CI (rows ``code_85c``, ``temp_error``,
        ``wakeup``, ``supply_sensitivity``)
    * - F2
@@ -249,14 +251,15 @@ most of a budget, and *low* where it only costs margin.
    * - G8
      - CI took 203.5 CPU-minutes on 8 cores and 127 minutes on 2, past CI's 120.
      - high
-     - Not met. One ``loop`` bench a corner runs the decks that its rows need, each once and two
-       at a time on 8 cores; every deck but the trim's reference reads a fitted 32-cycle window
-       and ends at 80 us; the dropout deck is its own bench; the start-up fault runs on the 34 us
-       core deck. The CI run at 3930f68 took 164 CPU-minutes and 30 minutes on 8 cores (272 and
-       55 before), about 75 to 85 minutes expected on 2. The loop decks cost about 3 s of CPU for
-       each us simulated with the 1 ns step cap; the analysis is in the README and
-       ``signoff/pending`` (``ci_budget``), and the runs that would have saved time are recorded
-       in ``doc/failures.rst``.
+     - One ``loop`` bench a corner runs the decks that its rows need, each once and two at a time
+       on 8 cores; every deck but the trim's reference reads a fitted 32-cycle window and ends at
+       80 us; the dropout deck is its own bench; the start-up fault runs on the 34 us core deck;
+       the loop decks run with a 2 ns step cap and ``trtol=3`` (0.81 of the 1 ns cap's CPU time,
+       and nearer a 0.5 ns cap); the edge steps are 2 ns apart instead of 1 ns, which had put
+       three quarters of a core deck's time points in them; the logic bench steps the model every
+       20 ns. The CI run at a4e67ac on a clean clone took 107.5 CPU-minutes and 18.6 minutes on
+       8 cores, against 130 and 35 (164 and 30 at 3930f68). The runs are recorded in
+       ``doc/failures.rst``.
      - The CI time in the README
    * - G9
      - The pMOS mirror's branches took the same slot in every group (p1a always left of p2a),

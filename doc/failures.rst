@@ -697,8 +697,10 @@ The rows need those decks at 104 to 108 us each with the 1 ns step cap.
   ``ptat_late_fref`` 14 us).
 
 Not enough: the CI run at ad16d84 took 175 CPU-minutes and 32 minutes on 8 cores, and at 3930f68,
-with the start-up fault moved (entry below), 164 and 30, against 130 and 35. The budget stays
-open in ``signoff/pending`` (``ci_budget``) with its analysis.
+with the start-up fault moved (entry below), 164 and 30, against 130 and 35. The budget stayed
+open in ``signoff/pending`` (``ci_budget``) until the edge steps were spaced and the loop decks
+took a 2 ns cap with ``trtol=3`` (the last two entries): the CI run at a4e67ac took 107.5
+CPU-minutes and 18.6 minutes.
 
 The start-up fault cost more CI time than any other check
 ---------------------------------------------------------
@@ -732,7 +734,9 @@ less CPU, but four 80 us decks at ss took 2.5 % less on average (from 9 % less t
 a longer cap moves the supply figure, whose decks differ by 0.1 to 0.3 %. Why KLU gained on the
 short deck and not on the long ones was not examined.
 
-*Fix:* none; the loop decks keep the 1 ns cap and the default solver.
+*Fix:* none; the loop decks keep the 1 ns cap and the default solver. (Later, against a 0.5 ns
+cap, the 1 ns cap turned out no more accurate than 2 ns; see "The 1 ns step cap was no more
+accurate than 2 ns" below.)
 
 The nonoverlap bench failed its operating point at ff_wcs_1p08V_85C
 --------------------------------------------------------------------
