@@ -258,7 +258,8 @@ most of a budget, and *low* where it only costs margin.
        and nearer a 0.5 ns cap); the edge steps are 2 ns apart instead of 1 ns, which had put
        three quarters of a core deck's time points in them; the logic bench steps the model every
        20 ns. The CI run at a4e67ac on a clean clone took 107.5 CPU-minutes and 18.6 minutes on
-       8 cores, against 130 and 35 (164 and 30 at 3930f68). The runs are recorded in
+       8 cores, against 130 and 35 (164 and 30 at 3930f68), and the same sources on 2 cores
+       63.0 minutes and 114.2 CPU-minutes. The runs are recorded in
        ``doc/failures.rst``.
      - The CI time in the README
    * - G9

@@ -182,23 +182,26 @@ and the CPU time of all its processes. On this machine (8 cores):
 | c373052's sources, one loop bench, no shared decks, the balanced switches (SIGNOFF PASS hoiru, SIGNOFF PASS ptat_core, `.ci/run` passes; run before those sources were committed under their present hashes) | 55 min | 272 CPU-minutes |
 | ad16d84, fitted 32-cycle windows, a third of the cores' decks at a time per loop bench, shorter dropout and core records (same verdicts) | 32 min | 175 CPU-minutes |
 | 3930f68, the start-up fault on core_settle (same verdicts) | 30 min | 164 CPU-minutes |
+| a4e67ac, loop decks at a 2 ns cap with trtol=3, edge steps 2 ns apart, the logic bench's model at 20 ns (same verdicts) | 18.6 min | 107.5 CPU-minutes |
 
-The last run (GNU time around `.ci/run`: 9783 s user, 70 s system, 29 min 59.6 s wall) spent
-about 2 minutes on the packages, the device tables, pytest and the antenna check, 22.4 minutes
-on the rows of `signoff/hoiru.toml`, 4 minutes on its planted faults and 2 minutes on
+The last run (GNU time around `.ci/run`: 6400 s user, 52 s system, 18 min 39 s wall) spent
+about 2 minutes on the packages, the device tables, pytest and the antenna check, 15 minutes on
+the rows of `signoff/hoiru.toml`, 1 minute on its planted faults and 1 minute on
 `signoff/ptat_core.toml` with its two faults. The three `loop` benches ran from the start of the
-rows to 18.5, 21 and 22 minutes into them (tt, ff, ss), each with two decks at a time (tt with
-the model's block decks beside them). 10 to 13 ngspice runs were under way and the load sat near
-12 to 13.5 on 8 cores for the first 12.5 minutes, then fewer runs as the loop benches
-ended. The dropout deck started 11.5 minutes into the rows, when the counter's Icarus bench
-ended (6 minutes under load), and ended with the loop benches. The faults end with the planted
-copy of that Icarus bench, 4 minutes nearly alone.
+rows to 12.7, 14.7 and 14.9 minutes into them (tt, ss, ff), each with two decks at a time (tt
+with the model's block decks beside them); one deck (ff, 0 C, 1.2 V) stopped on the NaN at
+8.64 us and ran again at 1.8 ns. 11 to 13 ngspice runs were under way and the load sat near 12 to
+13.5 on 8 cores for the first 7.5 minutes of the rows, then fewer as the benches ended. The
+counter's Icarus bench ended 4.2 minutes into the rows and the dropout deck 13.2 minutes.
 
-This is past the budget of 130 CPU-minutes, and within the 35 minutes on 8 cores. It stays open
-in `signoff/pending` (`ci_budget`) with its analysis. On a 2-core machine each loop bench runs one
-deck at a time and the load stays near the cores, so the run should take about 150 CPU-minutes
-and 75 to 85 minutes, inside the 120 minutes that CI allows. That is estimated from the CPU times
-above, not measured here.
+That is within the budget of 130 CPU-minutes and 35 minutes on 8 cores. The same sources
+(530a74a, which changes only documents after a4e67ac) confined to 2 cores (`taskset -c 0,1`
+around `.ci/run` on a clean clone, empty HOME, nothing else running) took 63.0 minutes and
+114.2 CPU-minutes (6783 s user, 67 s system), with the same verdicts and the same NaN rerun, inside
+the 120 minutes that CI allows. There each `loop` bench ran one deck at a time, and the 244 us
+dropout deck started 52 minutes into the run, near the end of the rows. The loop decks
+are most of what is left: 21 decks, 1764 us in all at about 2.05 s of CPU a us, about 60
+CPU-minutes.
 
 ## Use
 
