@@ -19,7 +19,7 @@ Cload fptat 0 10f
 
 * The step is capped at 2 ns. A longer step that lands on a fast edge inside a nonoverlap or the
 * ring can turn every PSP device's operating point into NaN, and ngspice then stops (a 3 ns cap
-* stopped at the release). trtol=3 instead of 7 lets the truncation error set the steps at the
+* stopped 0.64 us after the release). trtol=3 instead of 7 lets the truncation error set the steps at the
 * edges: against 0.5 ns, fPTAT sat within 0.033 % in six supply decks at ss and ff, where a plain
 * 1 ns cap was off by up to 0.089 %, at four fifths of its CPU time (doc/failures.rst). A run that
 * stops all the same runs again with other caps (hoiru/ngspice.py). benches/loop.py sets the stop

@@ -841,7 +841,7 @@ over the bench's own windows was off by:
 
 At 1.08 V alone, ``trtol=1`` with a 2 ns cap read +0.006 % (ss) and +0.020 % (ff), with 3 ns
 +0.008 and +0.016 %, with 5 ns it stopped on the NaN at 45.44 us at ss (+0.023 % at ff), and
-``chgtol=1e-16`` with 2 ns +0.008 and +0.015 %. A plain 3 ns cap stopped at 1.64 us. The ss
+``chgtol=1e-16`` with 2 ns +0.008 and +0.015 %. A plain 3 ns cap stopped at 1.64 us (ff, 1.08 V). The ss
 1.08 V deck took 203 s of CPU with the 1 ns cap, 156 s with 2 ns, 164 s with 2 ns and
 ``trtol=3``, 198 s with 2 ns and ``trtol=1`` and 243 s with 2 ns and ``chgtol=1e-16``.
 
