@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_1p20V_27C
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps layout loop tables pytest signoff test crossings datasheet clean
+.PHONY: all deps layout loop tables pytest signoff test crossings datasheet model-defaults clean
 
 all: loop
 
@@ -80,6 +80,11 @@ RUN_LABEL ?= signoff run in $(RUN)
 datasheet:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-datasheet.txt
 	$(PYTHON) scripts/datasheet.py $(RUN) "$(RUN_LABEL)"
+
+# Outside CI. The model's default parameters (model/hoiru_model_defaults.svh) from the loop bench
+# at typical in a finished signoff run of hoiru, named in RUN_LABEL.
+model-defaults:
+	$(PYTHON) scripts/model_defaults.py $(RUN) "$(RUN_LABEL)"
 
 clean:
 	rm -rf build

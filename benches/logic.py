@@ -47,7 +47,8 @@ def main():
             raise BenchError(f"missing {os.path.relpath(path, ROOT)}")
 
     image = os.path.join(work, "logic.vvp")
-    run(["iverilog", "-g2012", "-s", "logic_tb", "-o", image, *sources], work, "logic_compile.log")
+    run(["iverilog", "-g2012", "-s", "logic_tb", "-I", os.path.join(ROOT, "model"), "-o", image, *sources],
+        work, "logic_compile.log")
     figures = read_figures(run(["vvp", "-n", image], work, "logic.log"))
     for name in FIGURES:
         print(f"{name} = {figures[name]}")

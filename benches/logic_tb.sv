@@ -28,8 +28,11 @@ module logic_tb;
     logic [1:0]  seq;
 
     // The model steps 20 ns here, not its 5 ns: the loop moves over microseconds and each fptat
-    // edge is placed inside its step, and the run took 52 s of CPU against 199 s.
-    hoiru_model #(.STEP(20.0e-9)) model (.pd(pd), .fref(fref), .fptat(fptat));
+    // edge is placed inside its step, and the run took 52 s of CPU against 199 s. Its supply and
+    // reference are the typical corner's.
+    hoiru_model #(.STEP(20.0e-9)) model (
+        .vdd(1.2), .vss(0.0), .pd(pd), .fref(fref), .vref(0.6), .fptat(fptat)
+    );
 
     hoiru_counter dut (
         .clk_ref(fref), .clk_ptat(clk_ptat), .rst_n(rst_n), .pd(pd),

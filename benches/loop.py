@@ -119,7 +119,7 @@ def main():
         # change of step cap alone moved a deck's code by 0.06 %, so the three end with one cap.
         notes += ngspice.equal_caps(work, [deck_name(TRIM_TEMPERATURE, supply) for supply in SUPPLIES],
                                     LOOP_JOBS)
-        parameters = blocks.result() if blocks else None
+        parameters = blocks.result()[0] if blocks else None
     for note in notes:
         print(note)
 
@@ -131,13 +131,25 @@ def main():
     print_rows(rows)
 
     if parameters is not None:
-        codes = model.model_codes(work, parameters)
-        differences, worst = model.agreement(codes, rows["codes"])
-        for temp in TRIM_TEMPERATURES:
-            print(f"code_model_{temp:g}c = {codes[temp]:.2f}")
-            print(f"model_difference_{temp:g}c = {differences[temp]:.4f}")
-        print(f"model_agreement_c = {worst:.4f}")
+        print_model(work, parameters, rows, fref, vref, vdd)
 
+
+def print_model(work, parameters, rows, fref, vref, vdd):
+    """The model's codes beside the transistors', its agreement, its supply sensitivity, wake-up
+    and recovery from an fref stop (the last three printed only, beside the transistors'), and
+    its parameters as model_defaults.svh for make model-defaults."""
+    settings = {"FREF": fref, "VDD": vdd, "VREF": vref}
+    with open(os.path.join(work, "model_defaults.svh"), "w") as out:
+        out.write(model.defaults_text(parameters, f"{MODEL_CORNER}, run folder {os.path.abspath(work)}"))
+    codes, supply_codes = model.model_codes(work, parameters, settings, supplies=True)
+    differences, worst = model.agreement(codes, rows["codes"])
+    for temp in TRIM_TEMPERATURES:
+        print(f"code_model_{temp:g}c = {codes[temp]:.2f}")
+        print(f"model_difference_{temp:g}c = {differences[temp]:.4f}")
+    print(f"model_agreement_c = {worst:.4f}")
+    print(f"model_sens_pct_per_v = {benches.supply_sensitivity(supply_codes, NOMINAL_VDD):.6g}")
+    print(f"model_wakeup_us = {model.model_wakeup(work, parameters, settings) * 1e6:.4g}")
+    print(f"model_dropout_us = {model.model_dropout(work, parameters, settings) * 1e6:.4g}")
 
 if __name__ == "__main__":
     try:

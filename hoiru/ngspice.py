@@ -171,3 +171,26 @@ def equal_caps(work, names, jobs=None):
             notes.append(f"{name}: run again with a {smallest * 1e9:g} ns step cap, as the decks it is compared with")
         notes += run_decks(work, behind, jobs)
     raise MeasurementError(f"{', '.join(names)} did not end with one step cap")
+
+
+# A DC deck whose operating point fails gmin and source stepping gets one from ngspice's transient
+# operating point, which in model_dc came out 17 uV off in V(R), so such a run has no record.
+STEPPING_FAILED = re.compile(r"(gmin|source) stepping failed", re.IGNORECASE)
+
+
+def run_dc(work, name):
+    """Run work/NAME.sp, a deck with no transient, once; raises MeasurementError when ngspice
+    fails or an operating point needed stepping that failed."""
+    path = os.path.join(work, name + ".sp")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such deck")
+    process, log = _start(work, name)
+    code = process.wait()
+    log.close()
+    text = open(os.path.join(work, name + ".log")).read()
+    if code != 0:
+        raise MeasurementError(f"ngspice failed on {name}.sp, see {name}.log")
+    failed = STEPPING_FAILED.search(text)
+    if failed:
+        raise MeasurementError(f"{name}.sp: {failed.group(0)}, see {name}.log")
+    return []

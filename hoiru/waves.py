@@ -7,7 +7,10 @@ class MeasurementError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
+    """The vectors of a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames, by
+    name. The first column is the analysis' scale: time for a transient, or the swept source of a
+    DC sweep (scale="i-sweep" for a current source), which must rise."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -23,10 +26,10 @@ def read_wrdata(path):
 
     # HEADER
     _, names = lines[0]
-    if names[0] != "time":
+    if names[0] != scale:
         raise MeasurementError(
-            f"{path}: first column is '{names[0]}', expected 'time' "
-            "(write with wr_singlescale and wr_vecnames from a transient)"
+            f"{path}: first column is '{names[0]}', expected '{scale}' "
+            "(write with wr_singlescale and wr_vecnames)"
         )
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
@@ -61,7 +64,7 @@ def read_wrdata(path):
     if np.any(step < 0):
         index = int(np.argmax(step < 0)) + 1
         raise MeasurementError(
-            f"{path}, line {rows[index][0]}: time goes back "
+            f"{path}, line {rows[index][0]}: {scale} goes back "
             f"from {time[index - 1]:.9g} to {time[index]:.9g}"
         )
     keep = np.concatenate(([True], step > 0))

@@ -1,46 +1,72 @@
 // Real-number model of the hoiru analog macro, stepped on a fixed time step.
+//
+// Its ports are those of spice/hoiru_analog.spice. vdd, vss and vref are real; the model reads
+// vdd - vss as its supply and vref - vss as its reference at every step.
+//
+//   V(R)  = n VT ln 8 + offset + curve (T - 27 C)^2 + supply term   the pair, model_dc
+//   Iptat = fREF Cs2(T, vdd) V(R)                                    Cs2 drawing from R, model_cs2
+//   Iout  = fPTAT Cs1(T, vdd) (vref + residue(T, vdd))               ftoi, model_ftoi; residue, model_dc
+//   Cint dvctl/dt = Iout - mirror(T, vdd) Iptat                      the integrator, model_cint
+//   fPTAT = ring(vctl, T) Iptat / RING_CURRENT                       the ring, model_ring
+//
+// The defaults are the values that hoiru/model_params.py gave at tt_1p20V_27C; they are generated
+// into hoiru_model_defaults.svh (make model-defaults). The model bench passes its own corner's.
 `timescale 1ns / 1ps
+`include "hoiru_model_defaults.svh"
 
 module hoiru_model #(
-    // The defaults are what hoiru/model_params.py gave at tt_1p20V_27C on the drawn core in a run
-    // of 2026-12-24. The model bench passes the values of its own corner.
-
     // PTAT GENERATOR
-    parameter real CS2_UNITS = 22.0,                // drawn
-    parameter real CS2_UNIT = 82.6145e-15,          // F at 27 C, model_core and model_settle over V(R)
-    parameter real CS2_SLOPE = -1.86469e-6,         // 1/K, as CS2_UNIT
-    parameter real CS2_CURVE = 542.109e-9,          // 1/K^2, as CS2_UNIT
-    parameter real PAIR_N = 1.10263,                // model_blocks, V(R) fit (see n_eff)
-    parameter real PAIR_OFFSET = 473.6297e-6,       // V, model_blocks
-    parameter real PAIR_CURVE = 63.56723e-9,        // V/K^2, model_blocks
-    parameter real MIRROR_INT = 1.000177,           // model_blocks, copy into y over the core current
-    parameter real CORE_DELAY = 2.420633e-6,        // s, model_core, release to the rise
-    parameter real CORE_TAU = 2.948722e-6,          // s, model_core
-    parameter real CORE_DECAY_TAU = 3.161379e-6,    // s, model_core, with fref absent
-    parameter real CORE_RESTART_DELAY = 30.2933e-6, // s, model_core, fref back after 100 us to the rise
-    parameter real CORE_RESTART_TAU = 2.542077e-6,  // s, model_core
+    parameter real VDD_FIT = `HOIRU_VDD_FIT,                // V, the supply of the temperature fits
+    parameter real PAIR_N = `HOIRU_PAIR_N,                  // V(R) over VT ln 8, model_dc
+    parameter real PAIR_OFFSET = `HOIRU_PAIR_OFFSET,        // V, model_dc
+    parameter real PAIR_CURVE = `HOIRU_PAIR_CURVE,          // V/K^2, model_dc
+    parameter real PAIR_SUPPLY = `HOIRU_PAIR_SUPPLY,        // V/V, model_dc at three supplies
+    parameter real CS2_UNITS = `HOIRU_CS2_UNITS,            // drawn
+    parameter real CS2_UNIT = `HOIRU_CS2_UNIT,              // F at 27 C, model_cs2 at the core's V(R)
+    parameter real CS2_SLOPE = `HOIRU_CS2_SLOPE,            // 1/K
+    parameter real CS2_CURVE = `HOIRU_CS2_CURVE,            // 1/K^2
+    parameter real CS2_SUPPLY = `HOIRU_CS2_SUPPLY,          // 1/V
+    parameter real MIRROR = `HOIRU_MIRROR,                  // copy into y over Iptat at 27 C, model_dc
+    parameter real MIRROR_SLOPE = `HOIRU_MIRROR_SLOPE,      // 1/K
+    parameter real MIRROR_CURVE = `HOIRU_MIRROR_CURVE,      // 1/K^2
+    parameter real MIRROR_SUPPLY = `HOIRU_MIRROR_SUPPLY,    // 1/V
+    parameter real CORE_DELAY = `HOIRU_CORE_DELAY,          // s, model_core, release to the rise
+    parameter real CORE_TAU = `HOIRU_CORE_TAU,              // s, model_core
+    parameter real CORE_DECAY_TAU = `HOIRU_CORE_DECAY_TAU,  // s, model_core, with fref absent
+    parameter real CORE_RESTART_DELAY = `HOIRU_CORE_RESTART_DELAY, // s, model_core, fref back after 100 us
+    parameter real CORE_RESTART_TAU = `HOIRU_CORE_RESTART_TAU,     // s, model_core
 
     // LOOP
-    parameter real VDD = 1.2,                       // V, corner
-    parameter real VREF = 0.6,                      // V, corner
-    parameter real CS1_UNITS = 5.0,                 // drawn
-    parameter real CS1_UNIT = 75.7967e-15,          // F, model_blocks
-    parameter real RESIDUE = 4.440581e-3,           // V at 27 C, model_blocks
-    parameter real RESIDUE_SLOPE = 12.32338e-6,     // V/K, model_blocks
-    parameter real RESIDUE_CURVE = -2.920572e-9,    // V/K^2, model_blocks
-    parameter real CINT = 2.480515e-12,             // F, model_blocks, as the loop sees it
+    parameter real CS1_UNITS = `HOIRU_CS1_UNITS,            // drawn
+    parameter real CS1_UNIT = `HOIRU_CS1_UNIT,              // F at 27 C, model_ftoi
+    parameter real CS1_SLOPE = `HOIRU_CS1_SLOPE,            // 1/K
+    parameter real CS1_CURVE = `HOIRU_CS1_CURVE,            // 1/K^2
+    parameter real CS1_SUPPLY = `HOIRU_CS1_SUPPLY,          // 1/V
+    parameter real RESIDUE = `HOIRU_RESIDUE,                // V of y over vref at 27 C, model_dc
+    parameter real RESIDUE_SLOPE = `HOIRU_RESIDUE_SLOPE,    // V/K
+    parameter real RESIDUE_CURVE = `HOIRU_RESIDUE_CURVE,    // V/K^2
+    parameter real RESIDUE_SUPPLY = `HOIRU_RESIDUE_SUPPLY,  // V/V
+    parameter real CINT = `HOIRU_CINT,                      // F at 27 C, model_cint
+    parameter real CINT_SLOPE = `HOIRU_CINT_SLOPE,          // 1/K
 
-    // RING
-    parameter real RING_CURRENT = 108.6717e-9,      // A, model_ring, core current on the staircase
-    parameter real RING_F0 = 508.2377e3,            // Hz at vctl = vref, model_ring
-    parameter real RING_GAIN = -1.938451e6,         // Hz/V at vref, model_ring
-    parameter real RING_FMIN = 312.8367e3,          // Hz, model_ring
-    parameter real RING_FMAX = 704.9771e3,          // Hz, model_ring
+    // RING, at RING_CURRENT and 27 C, each with its slope in 1/K
+    parameter real RING_CURRENT = `HOIRU_RING_CURRENT,      // A, the core's current at 27 C
+    parameter real RING_F0 = `HOIRU_RING_F0,                // Hz at vctl = vref, model_ring
+    parameter real RING_F0_SLOPE = `HOIRU_RING_F0_SLOPE,
+    parameter real RING_GAIN = `HOIRU_RING_GAIN,            // Hz/V at vref
+    parameter real RING_GAIN_SLOPE = `HOIRU_RING_GAIN_SLOPE,
+    parameter real RING_FMIN = `HOIRU_RING_FMIN,            // Hz
+    parameter real RING_FMIN_SLOPE = `HOIRU_RING_FMIN_SLOPE,
+    parameter real RING_FMAX = `HOIRU_RING_FMAX,            // Hz
+    parameter real RING_FMAX_SLOPE = `HOIRU_RING_FMAX_SLOPE,
 
-    parameter real STEP = 5.0e-9                    // s
+    parameter real STEP = 5.0e-9                            // s
 ) (
+    input  real  vdd,
+    input  real  vss,
     input  logic pd,
     input  logic fref,
+    input  real  vref,
     output logic fptat
 );
     real temp_c = 27.0;                 // die temperature in C, set by the bench
@@ -50,7 +76,8 @@ module hoiru_model #(
     localparam real ZERO_CELSIUS = 273.15;
     localparam real NS = 1.0e-9;
 
-    // A core under this share of its current counts as stopped, so the ring holds its phase.
+    // A core under this share of its current counts as stopped: the ring holds its phase, and when
+    // fref returns the core starts again through its start-up, after CORE_RESTART_DELAY.
     localparam real CORE_OFF_LEVEL = 0.01;
 
     real fref_hz = 0.0;
@@ -59,11 +86,13 @@ module hoiru_model #(
 
     real core_level = 0.0;              // core current over its settled value
     real start_timer = 0.0;             // s since the start was armed
-    logic restart = 1'b0;               // started again after fref was absent
+    logic restart = 1'b0;               // started again after the core had stopped
     logic starting = 1'b1;
     real vctl;
     real phase = 0.0;                   // ring phase in cycles, fptat high from 0.5
 
+    real supply;                        // V, vdd - vss
+    real reference;                     // V, vref - vss
     real iptat;
     real iout;
 
@@ -72,27 +101,47 @@ module hoiru_model #(
         return BOLTZMANN_OVER_Q * (celsius + ZERO_CELSIUS);
     endfunction
 
-    // V(R) = PAIR_N VT ln 8 + PAIR_OFFSET + PAIR_CURVE (T - 27 C)^2
-    function automatic real n_eff(input real celsius);
-        return PAIR_N + (PAIR_OFFSET + PAIR_CURVE * (celsius - 27.0) ** 2)
-            / (thermal_voltage(celsius) * $ln(8.0));
+    // a value at 27 C and VDD_FIT with its temperature and supply terms
+    function automatic real shaped(input real at_27, input real slope, input real curve,
+                                   input real per_volt, input real celsius);
+        return at_27 * (1.0 + slope * (celsius - 27.0) + curve * (celsius - 27.0) ** 2
+                        + per_volt * (supply - VDD_FIT));
     endfunction
 
-    // Cs2 as the core's copy into y sees it, leakage and settling included
+    function automatic real pair_vr(input real celsius);
+        return PAIR_N * thermal_voltage(celsius) * $ln(8.0) + PAIR_OFFSET
+            + PAIR_CURVE * (celsius - 27.0) ** 2 + PAIR_SUPPLY * (supply - VDD_FIT);
+    endfunction
+
     function automatic real cs2(input real celsius);
-        return CS2_UNITS * CS2_UNIT
-            * (1.0 + CS2_SLOPE * (celsius - 27.0) + CS2_CURVE * (celsius - 27.0) ** 2);
+        return CS2_UNITS * shaped(CS2_UNIT, CS2_SLOPE, CS2_CURVE, CS2_SUPPLY, celsius);
+    endfunction
+
+    function automatic real mirror(input real celsius);
+        return shaped(MIRROR, MIRROR_SLOPE, MIRROR_CURVE, MIRROR_SUPPLY, celsius);
+    endfunction
+
+    function automatic real cs1(input real celsius);
+        return CS1_UNITS * shaped(CS1_UNIT, CS1_SLOPE, CS1_CURVE, CS1_SUPPLY, celsius);
     endfunction
 
     function automatic real residue(input real celsius);
-        return RESIDUE + RESIDUE_SLOPE * (celsius - 27.0) + RESIDUE_CURVE * (celsius - 27.0) ** 2;
+        return RESIDUE + RESIDUE_SLOPE * (celsius - 27.0) + RESIDUE_CURVE * (celsius - 27.0) ** 2
+            + RESIDUE_SUPPLY * (supply - VDD_FIT);
     endfunction
 
-    function automatic real ring_frequency(input real control, input real current);
-        real frequency;
-        frequency = RING_F0 + RING_GAIN * (control - VREF);
-        if (frequency < RING_FMIN) frequency = RING_FMIN;
-        if (frequency > RING_FMAX) frequency = RING_FMAX;
+    function automatic real cint(input real celsius);
+        return CINT * (1.0 + CINT_SLOPE * (celsius - 27.0));
+    endfunction
+
+    function automatic real ring_frequency(input real control, input real current, input real celsius);
+        real frequency, low, high;
+        frequency = RING_F0 * (1.0 + RING_F0_SLOPE * (celsius - 27.0))
+            + RING_GAIN * (1.0 + RING_GAIN_SLOPE * (celsius - 27.0)) * (control - reference);
+        low = RING_FMIN * (1.0 + RING_FMIN_SLOPE * (celsius - 27.0));
+        high = RING_FMAX * (1.0 + RING_FMAX_SLOPE * (celsius - 27.0));
+        if (frequency < low) frequency = low;
+        if (frequency > high) frequency = high;
         return frequency * current / RING_CURRENT;
     endfunction
 
@@ -120,17 +169,20 @@ module hoiru_model #(
         real last_phase;
         real crossing;
         dt = STEP;
-        vctl = VREF;
         fptat = 1'b0;
         forever begin
-            if (pd) begin
+            supply = vdd - vss;
+            reference = vref - vss;
+            if (pd !== 1'b0) begin
+                // powered down, or pd unknown: the macro is reset, and an unknown pd gives an
+                // unknown fptat
                 core_level = 0.0;
                 start_timer = 0.0;
                 restart = 1'b0;
                 starting = 1'b1;
-                vctl = VREF;
+                vctl = reference;
                 phase = 0.0;
-                fptat = 1'b0;
+                fptat = (pd === 1'b1) ? 1'b0 : 1'bx;
                 fptat_hz = 0.0;
                 iptat = 0.0;
                 iout = 0.0;
@@ -146,23 +198,26 @@ module hoiru_model #(
                             * (1.0 - $exp(-dt / (restart ? CORE_RESTART_TAU : CORE_TAU)));
                     end
                 end else if (fref_hz > 0.0) begin
+                    // fref absent: the core decays, and once it has stopped it waits for its
+                    // start-up again
                     core_level *= $exp(-dt / CORE_DECAY_TAU);
-                    starting = 1'b1;
-                    restart = 1'b1;
-                    start_timer = 0.0;
+                    if (core_level < CORE_OFF_LEVEL && !starting) begin
+                        starting = 1'b1;
+                        restart = 1'b1;
+                        start_timer = 0.0;
+                    end
                 end
-                iptat = core_level * fref_hz * cs2(temp_c) * n_eff(temp_c) * thermal_voltage(temp_c)
-                    * $ln(8.0);
+                iptat = core_level * fref_hz * cs2(temp_c) * pair_vr(temp_c);
 
                 // ring
                 if (core_level < CORE_OFF_LEVEL) fptat_hz = 0.0;
-                else fptat_hz = ring_frequency(vctl, iptat);
+                else fptat_hz = ring_frequency(vctl, iptat, temp_c);
 
                 // integrator
-                iout = fptat_hz * CS1_UNITS * CS1_UNIT * (VREF + residue(temp_c));
-                vctl -= (MIRROR_INT * iptat - iout) * dt / CINT;
+                iout = fptat_hz * cs1(temp_c) * (reference + residue(temp_c));
+                vctl -= (mirror(temp_c) * iptat - iout) * dt / cint(temp_c);
                 if (vctl < 0.0) vctl = 0.0;
-                if (vctl > VDD) vctl = VDD;
+                if (vctl > supply) vctl = supply;
 
                 // fptat edges, placed inside the step where the phase crosses them
                 last_phase = phase;
@@ -170,7 +225,7 @@ module hoiru_model #(
                 if (last_phase < 0.5 && phase >= 0.5) begin
                     crossing = (0.5 - last_phase) / (phase - last_phase);
                     #(crossing * STEP / NS);
-                    if (!pd) fptat = 1'b1;
+                    if (pd === 1'b0) fptat = 1'b1;
                     #((1.0 - crossing) * STEP / NS);
                 end else if (phase >= 1.0) begin
                     crossing = (1.0 - last_phase) / (phase - last_phase);

@@ -272,3 +272,55 @@ def test_compared_deck_without_a_run_fails(fake_ngspice):
     write_deck(fake_ngspice, "low")
     with pytest.raises(MeasurementError, match="no such deck"):
         ngspice.equal_caps(str(fake_ngspice), ["low", "absent"])
+
+
+# DC DECKS
+
+FAKE_DC = textwrap.dedent("""\
+    #!{python}
+    import sys
+    deck = open(sys.argv[2]).read()
+    if "* crash" in deck:
+        print("Error: no such vector")
+        sys.exit(1)
+    if "* stepping" in deck:
+        print("Warning: Dynamic gmin stepping failed")
+        print("Warning: source stepping failed")
+    open("model_dc.txt", "w").write("i-sweep v(xdut.r)\\n5e-08 0.0577\\n")
+    """)
+
+
+@pytest.fixture
+def fake_dc(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    program = tools / "ngspice"
+    program.write_text(FAKE_DC.format(python=sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+def test_clean_dc_run(fake_dc):
+    (fake_dc / "model_dc.sp").write_text("Hoiru model DC\n.end\n")
+    assert ngspice.run_dc(str(fake_dc), "model_dc") == []
+    assert (fake_dc / "model_dc.txt").exists()
+
+
+def test_dc_run_with_failed_stepping_fails(fake_dc):
+    (fake_dc / "model_dc.sp").write_text("Hoiru model DC\n* stepping\n.end\n")
+    with pytest.raises(MeasurementError, match="gmin stepping failed, see model_dc.log"):
+        ngspice.run_dc(str(fake_dc), "model_dc")
+
+
+def test_dc_run_that_crashes_fails(fake_dc):
+    (fake_dc / "model_dc.sp").write_text("Hoiru model DC\n* crash\n.end\n")
+    with pytest.raises(MeasurementError, match="ngspice failed on model_dc.sp"):
+        ngspice.run_dc(str(fake_dc), "model_dc")
+
+
+def test_missing_dc_deck_fails(fake_dc):
+    with pytest.raises(MeasurementError, match="no such deck"):
+        ngspice.run_dc(str(fake_dc), "model_dc")

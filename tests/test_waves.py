@@ -83,3 +83,22 @@ def test_missing_vector_names_the_present_ones(cases):
     present = r"present: time, v\(fptat\), v\(fref\), i\(vdd\)"
     with pytest.raises(MeasurementError, match=r"no vector 'v\(vctl\)'.*" + present):
         column(data, "v(vctl)")
+
+
+def test_dc_sweep_read_with_its_scale(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" i-sweep v(xdut.r) \n 5e-08 0.0577 \n 7e-08 0.0584 \n")
+
+    data = read_wrdata(path, "i-sweep")
+    assert list(data) == ["i-sweep", "v(xdut.r)"]
+    assert data["v(xdut.r)"][1] == pytest.approx(0.0584)
+    with pytest.raises(MeasurementError, match=r"first column is 'i-sweep', expected 'time'"):
+        read_wrdata(path)
+
+
+def test_dc_sweep_that_goes_back_is_refused(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" i-sweep v(xdut.r) \n 7e-08 0.0584 \n 5e-08 0.0577 \n")
+
+    with pytest.raises(MeasurementError, match=r"line 3: i-sweep goes back"):
+        read_wrdata(path, "i-sweep")
