@@ -7,7 +7,7 @@ S2). The first circuits changed the plan (core unit, Cp, Cs2, integrator amplifi
 reservoirs), and that change was reviewed the same way, with its own simulations (C1 to C3). A
 review of the first cut, with the CI run of a clean clone and its waveforms, added F1 to F6. A
 review of the drawn core, the model, the counter and its flow added G1 to G10, of which this table
-holds those that the drawn core and the benches answer (G1 to G4, G8 and G9).
+holds those that the drawn core, the model and the benches answer (G1 to G4, G6, G8 to G10).
 Every finding below was fixed in the plan or the circuit, or is listed in ``signoff/pending``. No
 limit was eased.
 
@@ -248,6 +248,26 @@ most of a budget, and *low* where it only costs margin.
        the drawn core in ``make test`` and fails on any violation (none now), listed in
        ``signoff/pending`` with a reason that starts with ``tool:``.
      - ``make antenna`` in CI
+   * - G6
+     - The model's Cs2(T) was the drawn core's copy current over the block pair's V(R) and the
+       mirror ratio, so the pair's parameters cancelled (a 5 mV offset of V(R) moved the
+       agreement by 0.023 C); it was fitted at the four temperatures it was checked at; supply
+       and vref were fixed when it was compiled; and its restart delay applied after any fref
+       gap longer than two periods.
+     - medium
+     - The model's Iptat is the pair's operating point from its own decks: model_dc (the drawn
+       core in DC with a current forced at R, with the copy into y and the integrator amplifier
+       as a follower) and model_cs2 (Cs2 and R's capacitors as drawn, R held by M2's own law).
+       The fits are made at -5, 13, 40, 70 and 95 C (Cs2 and Cs1 at -5, 40 and 95 C) and checked
+       at 0, 27, 55 and 85 C; vdd, vss and vref are real ports with supply terms from the same
+       decks at 1.08, 1.2 and 1.32 V; the ring and Cint are measured at 13 and 70 C; the restart
+       delay applies only after the core has fallen under 1 %. A 5 mV source in series with M2's
+       gates moved the model's copy into y at 40 C by 7.56 % and the transistor core deck's by
+       7.60 %; one unit of the copy 10 % wider, 1.652 % and 1.654 %. model_mc runs the code's
+       decks with each sample's mismatch.
+     - ``model_agreement``, ``model_error``, ``model_mismatch_stretch`` and
+       ``model_mismatch_corners``; the model's supply sensitivity, wake-up and recovery printed
+       beside the transistors' at tt
    * - G8
      - CI took 203.5 CPU-minutes on 8 cores and 127 minutes on 2, past CI's 120.
      - high
@@ -271,3 +291,11 @@ most of a budget, and *low* where it only costs margin.
        equal channels, and the layout script asserts the net of every slot and the centroid of
        every group.
      - ``layout/ptat_core.py`` (``tests/test_ptat_layout.py``), the drawn core's rows
+   * - G10
+     - No planted fault moved a figure of the model.
+     - low
+     - ``ftoi_thin_ph2_switch``: ftoi's XS2 drawn as ``sg13_lv_nmos w=8u l=0.13u``, the slip that
+       its comment warns about. model_ftoi's charge per cycle rises with it by 3.5 % at -5 C and
+       5.3 % at 95 C at tt, by 4.0 % and 13.2 % at ff, and model_error (the project's row on
+       ``model_mc.temp_error_c``, +-2.5 C at every corner) fails.
+     - The fault in ``signoff/hoiru.toml``

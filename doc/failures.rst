@@ -860,3 +860,87 @@ the same place, which may keep their error from averaging out.
 0.5 ns in the six decks, at 0.81 of the 1 ns cap's CPU time. The supply figure still carries
 about 0.3 %/V of time-step error (0.033 % over 0.12 V), which the README states beside it. A deck
 that stops on the NaN runs again at 1.8, 2.2 and 1 ns.
+
+The model's pair cancelled out
+------------------------------
+
+*Seen:* the model took Cs2(T) as the drawn core's copy current over the block pair's V(R) and the
+mirror ratio, so a 5 mV offset of V(R) moved model_agreement by 0.023 C and n -10 % by 0.005 C
+(design review G6).
+
+*Cause:* the core's own transient current set the code, and the pair's parameters only relabelled
+it.
+
+*Fix:* the model's Iptat is the pair's operating point from its own decks: model_dc gives V(R)
+against a current forced at R on the drawn core, and model_cs2 the current that Cs2 draws from R;
+the current where the two meet is Iptat. With a 5 mV source in series with M2's gates the model's
+copy into y at 40 C rose 7.56 %, the transistor core deck's 7.60 %; with one of the five units of
+the copy into y 10 % wider, 1.652 % and 1.654 %.
+
+A DC sweep that starts from a failed operating point
+----------------------------------------------------
+
+*Seen:* model_dc at reltol=1e-5, abstol=1e-14 and vntol=1e-7 printed "gmin stepping failed" and
+"source stepping failed" for the sweep's first point. Its V(R) came out 17 uV off the same point
+reached from its neighbour, and at 40 nA the copy into y read -237 nA. With an op at each point
+instead, the op at 80 nA failed the same way and read 344 nA.
+
+*Cause:* ngspice's transient operating point, which follows failed stepping, did not reach the
+same state. Why the stepping failed at the tighter tolerances was not examined.
+
+*Fix:* reltol=1e-6 with the default abstol and vntol: both sweep directions agree within 0.1 uV,
+and no step fails. ``ngspice.run_dc`` refuses any run whose log holds failed stepping.
+
+A charge summed from the current missed the spike
+-------------------------------------------------
+
+*Seen:* the charge per cycle that Cs2 draws from a held R, summed from the current at ngspice's
+time points, came out 7 % lower at reltol=1e-3 and a 20 ns step cap than at reltol=1e-4 and
+0.5 ns.
+
+*Cause:* Cs2 takes its charge in a spike of a few ns that the coarse points do not sample.
+
+*Fix:* a charge meter, an F source copying the current into 1 pF, integrated by ngspice itself:
+within 0.034 % of the tight run at reltol=1e-3 and 20 ns. At 1e-3 single cycles still read 0.2 %
+apart, at 1e-4 0.03 %, so the decks run at 1e-4. The meter starts at 0 V (``.ic``): left to the
+operating point it started at -93 kV, where reltol hid the count.
+
+Cs2 held by an ideal source fell with the supply
+------------------------------------------------
+
+*Seen:* with R held by a voltage source, Cs2's charge per cycle fell 1.6 %/V with the supply at
+tt 27 C, and the model's code 1.9 %/V, against 0.38 %/V in the loop decks. Held by Cp with a
+current source and a resistor as M2's conductance, it rose 0.33, 0.64 and 0.85 %/V at 160, 320
+and 640 kOhm, and the charge over R's mean moved 2.6 % between 160 and 640 kOhm.
+
+*Cause:* where the switches' channel charge goes, and how far R has come back by the end of phr1,
+depend on what holds R; an ideal source holds it as nothing in the core does.
+
+*Fix:* model_cs2 holds R by its drawn capacitors and a current that follows M2's own law,
+ilevel exp((vlevel - V(R))/nVT), with nVT from model_dc's gate and V(R), and pairs the charge with
+the log-mean-exp of R's ripple, the steady V(R) at which M2 would carry the same mean current.
+The model's code then sat 0.4 % above the transistors' at 27 C, agreed after trim within 0.11 C,
+and moved 0.10 %/V with the supply (scratch runs of 2026-12-25 on the extraction of the CI run at
+a4e67ac).
+
+Straight lines between points 20 nA apart
+-----------------------------------------
+
+*Seen:* with model_dc at 20 nA steps and V(R) taken along straight lines in the logarithm of the
+current, Cs2 as the model saw it came out 0.4 % lower at 13 and 70 C than at -5, 40 and 95 C.
+
+*Cause:* the pair is in moderate inversion, so V(R) is not straight in the logarithm of the
+current.
+
+*Fix:* V(R), the mirror and the residue are taken along quadratics through the four points around
+the operating point.
+
+Cint read while the amplifier woke
+----------------------------------
+
+*Seen:* model_cint read Cint as 1.27 pF, half of the 2.48 pF of earlier decks.
+
+*Cause:* the current into y started at the release, and the amplifier took about 2 us to hold y:
+y and vctl rose together until 2.5 us, inside the first window.
+
+*Fix:* the current starts at 4 us; Cint reads 2.505 pF at 13 C.

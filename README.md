@@ -94,23 +94,67 @@ not built yet, the CI budget and the antenna check's tool gap.
 
 ## Model
 
-`model/hoiru_model.sv` is a real-number model of the analog macro for Icarus. It steps every
-5 ns and reads like the loop's equations: Iptat = fREF Cs2(T) n_eff(T) VT ln 8 from the measured
-fREF, Iout = fPTAT Cs1 (vref + residue(T)), the difference integrated on Cint into vctl, and a
-ring whose frequency follows vctl and the core's current within its measured range. The core
-starts after a delay and settles with one time constant, decays while fref is absent and starts
-again after it returns, and in power-down every state resets and fptat stays low.
+`model/hoiru_model.sv` is a real-number model of the analog macro for Icarus, with the ports of
+`spice/hoiru_analog.spice`: vdd, vss and vref are real and read at every step, pd, fref and fptat
+are logic, and fptat is unknown while pd is unknown. It steps every 5 ns and reads like the loop's
+equations:
 
-At tt the `loop` bench (`benches/loop.py`) also takes the model's parameters from short block
-decks (`hoiru/model_params.py` with `benches/model_*.sp`): the pair's V(R) against temperature
-at the core's own current, the copy into y, the charge Cs1 takes and the residue on y at a forced
-fPTAT, Cint from a current step, the core's start, decay and restart, and the ring's frequency
-over a vctl staircase. They run beside the loop decks. The model then runs from 0 to 85 C
-(`benches/model.py` compiles and runs it), both are trimmed at 27 C, and the bench prints the
-largest difference of the trimmed temperatures as `model_agreement_c`. The block decks took about
-9 CPU-minutes when timed alone (the four pair decks 228 s, the ring 84 s, the 204 us core deck
-109 s and each settling deck 30 s, with the edge steps 2.5 ns apart; 12 minutes with them 1 ns
-apart).
+    V(R)  = n VT ln 8 + offset + curve (T - 27 C)^2 + k (vdd - vdd_fit)
+    Iptat = fREF Cs2(T, vdd) V(R)                       fREF measured from the fref pin
+    Iout  = fPTAT Cs1(T, vdd) (vref + residue(T, vdd))
+    Cint dvctl/dt = Iout - mirror(T, vdd) Iptat
+    fPTAT = ring(vctl, T) Iptat / Iring
+
+The core starts after a delay and settles with one time constant, decays while fref is absent,
+and starts again through its start-up (a longer delay) only once it has fallen under 1 % of its
+current; after a shorter gap it resumes from where it was. In power-down every state resets and
+fptat stays low.
+
+Each parameter comes from a short deck of the block it describes (`hoiru/model_params.py`,
+`benches/model_*.sp`), simulated on the cells that signoff gives, so the drawn core's extraction:
+
+| Parameter | Deck | What it simulates |
+|---|---|---|
+| V(R): n, offset, curve | model_dc | the drawn core in DC with Cs2's switches open and a current swept at R, at -5, 13, 40, 70 and 95 C |
+| mirror | model_dc | the core's copy into y over the current at R |
+| residue | model_dc | y - vref with the integrator amplifier as a follower that sinks the copy of Iptat, biased from the core's own copy |
+| Cs2 | model_cs2 | Cs2, its switches and the capacitors on R as drawn, clocked by fREF through the nonoverlap block, R held by a current that follows M2's own law (the slope factor from model_dc); at -5, 40 and 95 C |
+| Iptat | model_dc with model_cs2 | the current at which the pair's V(R) draws through Cs2 what the pair carries |
+| Cs1 | model_ftoi | ftoi clocked near the lock through the nonoverlap block, y held at vref plus the residue; at -5, 40 and 95 C |
+| supply terms | the three above | at 27 C and 1.08, 1.2 and 1.32 V |
+| Cint | model_cint | the integrator with its loop open, a current into y and then out of it, at 13 and 70 C |
+| ring | model_ring | the ring on a vctl staircase at the core's current, at 13 and 70 C |
+| core timing | model_core | the core from the release, through a 100 us stop of fref and its return, at 27 C |
+
+None of the fit temperatures is one that the model is checked at (0, 27, 55 and 85 C). Charges
+are counted by a meter that ngspice integrates itself, and model_dc refuses a run whose operating
+point needed stepping that failed (`doc/failures.rst`).
+
+At tt the `loop` bench (`benches/loop.py`) runs all of these beside the loop decks, runs the model
+from 0 to 85 C (`benches/model.py`), trims both at 27 C and prints the largest difference of the
+trimmed temperatures as `model_agreement_c`. Beside the transistors' figures it prints the model's
+own supply sensitivity, wake-up and recovery from the 100 us fref stop (not gated), and it writes
+the parameters as `model_defaults.svh` in its run folder; `make model-defaults RUN=... RUN_LABEL=...`
+copies them into `model/hoiru_model_defaults.svh`, the model's defaults, which name the run.
+
+`model_mc` (`benches/model_mc.py`) runs the code's decks (model_dc, model_cs2, model_ftoi) with
+the run's mismatch and prints the model's own trimmed temperature error at 0, 27, 55 and 85 C. The
+ring, Cint and core timing stay at the defaults: they set how the loop settles, not where. The
+specification's stretch row `model_mismatch_stretch` reads it over 20 samples at typical; the
+project's own rows read it without mismatch at every corner (`model_error`, +-2.5 C) and over 20
+samples at ss and ff (`model_mismatch_corners`, stretch). A run takes about 16 s of CPU.
+
+Outside CI, on the scratch runs of 2026-12-25 on the extraction of the CI run at a4e67ac:
+
+- a 5 mV source in series with M2's gates moved the model's copy into y at 40 C by +7.56 % and the
+  transistor core deck's (44 us, the core alone) by +7.60 %; one unit of the five of the copy into
+  y 10 % wider moved them by +1.652 % and +1.654 %;
+- over 20 mismatch seeds at tt, the core's Iptat at -5 C spread 1.35 % (one sigma) in the
+  transistor core deck and 1.31 % in the model's decks, and its rise from -5 to 95 C 0.333 % and
+  0.376 %; over the first 5 seeds alone the spreads read 2.01 % and 0.67 %, 0.450 % and 0.164 %;
+- ftoi's XS2 drawn as `sg13_lv_nmos w=8u l=0.13u` (the planted fault `ftoi_thin_ph2_switch`) moved
+  the model's error at 85 C from +1.33 to -3.54 C at tt and from +1.39 to -20.9 C at ff, and from
+  +1.88 to +1.49 C at ss.
 
 ## Logic
 
