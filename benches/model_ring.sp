@@ -39,12 +39,12 @@ Cw_ibias_vco ibias_vco 0 5f
 
 * RING ON A VCTL STAIRCASE
 * The hold switch is left in track, so hold follows vctl. The first level is held 3 us longer
-* while the ring's bias settles from the release, and every level lasts 12 us, which leaves two
-* periods in each window at the slowest ring.
-Vctl vctl 0 pwl(0 {vref-0.3} 16u {vref-0.3}
-+ 16.05u {vref-0.15} 28u {vref-0.15} 28.05u {vref-0.05} 40u {vref-0.05}
-+ 40.05u {vref} 52u {vref} 52.05u {vref+0.05} 64u {vref+0.05}
-+ 64.05u {vref+0.15} 76u {vref+0.15} 76.05u {vref+0.3} 89u {vref+0.3})
+* while the ring's bias settles from the release, and every level lasts 8 us, which leaves two
+* periods in each window at the slowest ring (12 us, before, took half as long again).
+Vctl vctl 0 pwl(0 {vref-0.3} 12u {vref-0.3}
++ 12.05u {vref-0.15} 20u {vref-0.15} 20.05u {vref-0.05} 28u {vref-0.05}
++ 28.05u {vref} 36u {vref} 36.05u {vref+0.05} 44u {vref+0.05}
++ 44.05u {vref+0.15} 52u {vref+0.15} 52.05u {vref+0.3} 61u {vref+0.3})
 Rtrack vdd track 1k
 Xvco vdd 0 pd pdb vctl vref track iptat_vco ibias_vco fptat vco
 Xnptat vdd 0 pd fptat php1 php1b php2 php2b nonoverlap
@@ -55,7 +55,7 @@ Cw_php2 php2 0 10f
 
 .control
 save v(fptat) v(xvco.hold) i(vmcore)
-tran 10n 89u 0 10n
+tran 10n 61u 0 10n
 let icore = i(vmcore)
 set wr_singlescale
 set wr_vecnames

@@ -944,3 +944,16 @@ Cint read while the amplifier woke
 y and vctl rose together until 2.5 us, inside the first window.
 
 *Fix:* the current starts at 4 us; Cint reads 2.505 pF at 13 C.
+
+Cs2 read before R had settled
+-----------------------------
+
+*Seen:* model_cs2 started from a start that matched the final current within 0.1 % (a unit of Cs2
+taken as 1.02 units of Cs1), and counted cycles 1 to 3 instead of 4 to 6: Cs2 read 0.85 % high at
+every temperature and the model's agreement moved from -0.11 to +0.13 C.
+
+*Cause:* R starts flat, and the ripple that Cs2's packets put on it lifts R's mean above the level
+at which M2 carries the mean current; R takes about 1.6 us (Cp and Cs2 over M2's transconductance)
+to move there, whatever the start.
+
+*Fix:* none; model_cs2 still counts cycles 4 to 6, 1.6 s of CPU a deck.

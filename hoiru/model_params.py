@@ -67,7 +67,7 @@ RESTART_RECORD = 59e-6                  # from the first fref edge back to the e
 SETTLE_TOLERANCE = 0.01
 
 # MODEL_RING STAIRCASE
-RING_STEPS = [(4e-6, 16e-6)] + [(16e-6 + 12e-6 * k, 28e-6 + 12e-6 * k) for k in range(6)]
+RING_STEPS = [(4e-6, 12e-6)] + [(12e-6 + 8e-6 * k, 20e-6 + 8e-6 * k) for k in range(6)]
 RING_LEVELS = (-0.3, -0.15, -0.05, 0.0, 0.05, 0.15, 0.3)
 RING_SETTLE = 1.5e-6
 RING_GAIN_SPAN = 0.05                   # V either side of vref for the gain

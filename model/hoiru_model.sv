@@ -96,6 +96,14 @@ module hoiru_model #(
     real iptat;
     real iout;
 
+    // The equations' temperature and supply terms at the present temperature and supply, worked
+    // out again only when one of them moves: the logic bench took twice the time without this.
+    real shaped_at_temp = 1.0e9;
+    real shaped_at_supply = 0.0;
+    real charge_to_iptat;               // fREF times this is Iptat, Cs2 V(R)
+    real cs1_now, residue_now, mirror_now, cint_now;
+    real ring_f0_now, ring_gain_now, ring_low_now, ring_high_now;
+
     // EQUATIONS
     function automatic real thermal_voltage(input real celsius);
         return BOLTZMANN_OVER_Q * (celsius + ZERO_CELSIUS);
@@ -134,14 +142,16 @@ module hoiru_model #(
         return CINT * (1.0 + CINT_SLOPE * (celsius - 27.0));
     endfunction
 
-    function automatic real ring_frequency(input real control, input real current, input real celsius);
-        real frequency, low, high;
-        frequency = RING_F0 * (1.0 + RING_F0_SLOPE * (celsius - 27.0))
-            + RING_GAIN * (1.0 + RING_GAIN_SLOPE * (celsius - 27.0)) * (control - reference);
-        low = RING_FMIN * (1.0 + RING_FMIN_SLOPE * (celsius - 27.0));
-        high = RING_FMAX * (1.0 + RING_FMAX_SLOPE * (celsius - 27.0));
-        if (frequency < low) frequency = low;
-        if (frequency > high) frequency = high;
+    // the ring at RING_CURRENT: its frequency at vref, gain and range at a temperature
+    function automatic real ring_scaled(input real at_27, input real slope, input real celsius);
+        return at_27 * (1.0 + slope * (celsius - 27.0));
+    endfunction
+
+    function automatic real ring_frequency(input real control, input real current);
+        real frequency;
+        frequency = ring_f0_now + ring_gain_now * (control - reference);
+        if (frequency < ring_low_now) frequency = ring_low_now;
+        if (frequency > ring_high_now) frequency = ring_high_now;
         return frequency * current / RING_CURRENT;
     endfunction
 
@@ -173,6 +183,19 @@ module hoiru_model #(
         forever begin
             supply = vdd - vss;
             reference = vref - vss;
+            if (temp_c != shaped_at_temp || supply != shaped_at_supply) begin
+                charge_to_iptat = cs2(temp_c) * pair_vr(temp_c);
+                cs1_now = cs1(temp_c);
+                residue_now = residue(temp_c);
+                mirror_now = mirror(temp_c);
+                cint_now = cint(temp_c);
+                ring_f0_now = ring_scaled(RING_F0, RING_F0_SLOPE, temp_c);
+                ring_gain_now = ring_scaled(RING_GAIN, RING_GAIN_SLOPE, temp_c);
+                ring_low_now = ring_scaled(RING_FMIN, RING_FMIN_SLOPE, temp_c);
+                ring_high_now = ring_scaled(RING_FMAX, RING_FMAX_SLOPE, temp_c);
+                shaped_at_temp = temp_c;
+                shaped_at_supply = supply;
+            end
             if (pd !== 1'b0) begin
                 // powered down, or pd unknown: the macro is reset, and an unknown pd gives an
                 // unknown fptat
@@ -207,15 +230,15 @@ module hoiru_model #(
                         start_timer = 0.0;
                     end
                 end
-                iptat = core_level * fref_hz * cs2(temp_c) * pair_vr(temp_c);
+                iptat = core_level * fref_hz * charge_to_iptat;
 
                 // ring
                 if (core_level < CORE_OFF_LEVEL) fptat_hz = 0.0;
-                else fptat_hz = ring_frequency(vctl, iptat, temp_c);
+                else fptat_hz = ring_frequency(vctl, iptat);
 
                 // integrator
-                iout = fptat_hz * cs1(temp_c) * (reference + residue(temp_c));
-                vctl -= (mirror(temp_c) * iptat - iout) * dt / cint(temp_c);
+                iout = fptat_hz * cs1_now * (reference + residue_now);
+                vctl -= (mirror_now * iptat - iout) * dt / cint_now;
                 if (vctl < 0.0) vctl = 0.0;
                 if (vctl > supply) vctl = supply;
 

@@ -142,7 +142,9 @@ the run's mismatch and prints the model's own trimmed temperature error at 0, 27
 ring, Cint and core timing stay at the defaults: they set how the loop settles, not where. The
 specification's stretch row `model_mismatch_stretch` reads it over 20 samples at typical; the
 project's own rows read it without mismatch at every corner (`model_error`, +-2.5 C) and over 20
-samples at ss and ff (`model_mismatch_corners`, stretch). A run takes about 16 s of CPU.
+samples at ss and ff (`model_mismatch_corners`, stretch). A run takes about 12 s of CPU alone
+and 16 s beside the other benches in CI; the model steps every 20 ns there (its codes at 5 ns
+were the same to the last printed digit).
 
 Outside CI, on the scratch runs of 2026-12-25 on the extraction of the CI run at a4e67ac:
 
@@ -255,6 +257,7 @@ make test       # what CI runs: device tables, pytest, signoff run on every conf
 make layout     # the drawn PTAT core: build/gds/ptat_core.gds and doc/ptat_core_layout.png
 make crossings  # outside CI: each block's shortest bench at the six crossings, written to doc/crossings.rst
 make datasheet RUN=build/signoff/hoiru RUN_LABEL="..."  # outside CI: the datasheet's plots and table from a finished run
+make model-defaults RUN=build/signoff/hoiru RUN_LABEL="..."  # outside CI: the model's defaults from the loop bench at tt in a finished run
 ```
 
 The project needs these tools on the PATH: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`,
