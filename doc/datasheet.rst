@@ -8,7 +8,7 @@ logic turns it into a 12-bit code over 4096 cycles of the 1 MHz reference:
     code = 4096 fPTAT / fREF = 4096 (Cs2/Cs1) n_eff VT ln 8 / vref
 
 A gain fitted at 27 C (a one-point trim) turns the code into a temperature. The code is near 1894
-at 27 C and 2269 at 85 C at typical, about 6.5 counts a degree (CI run of 2026-12-25 at a4e67ac).
+at 27 C and 2269 at 85 C at typical, about 6.5 counts a degree (CI run of 2026-12-25 at 707f504).
 
 Pins
 ----
@@ -74,8 +74,10 @@ Performance
 
 Every row of the specification is judged by ``signoff run signoff/hoiru.toml``. The PTAT generator
 is simulated from its extracted layout (capacitance only), the other analog blocks from their
-schematics with estimated wire loads, the model row from the real-number model against the
-transistors, and the logic rows from Icarus and the OpenROAD flow. "Worst" is the figure furthest
+schematics with estimated wire loads, the model rows from the real-number model (against the
+transistors, and alone from the short block decks that give its parameters, with and without
+mismatch), and the logic rows from Icarus and the OpenROAD flow. The last two rows are the
+project's own. "Worst" is the figure furthest
 towards the limit, at the corner in "Where".
 
 .. include:: datasheet_table.rst
@@ -103,5 +105,11 @@ Limitations
 - After a 100 us supply ramp at ss 0 C 1.08 V the PTAT generator reaches half its current only at
   the end of the ramp and settles 15 us later, against 20 us allowed.
 - Cs1 is not drawn yet. When it is drawn beside Cs2 its wiring enters the gain, and the code moves.
-- The model's error under mismatch (a stretch row) is not measured yet.
+- The model's temperature error under mismatch (a stretch row) passes the stretch's 2.5 C in 1
+  of 20 samples at typical (+2.67 C), 2 of 20 at ss and 3 of 20 at ff (+2.92 C at worst);
+  without mismatch it is +1.87 C at worst (ss).
+- The real-number model takes each parameter from a short deck of its block. At typical its code
+  sits 0.4 % above the transistors' and its trimmed temperature within 0.11 C of theirs; it
+  wakes in 18 us against the transistors' 29 us, recovers from a 100 us stop of fref in 44 us
+  against 46 us, and moves 0.10 %/V with the supply against 0.38 %/V.
 - ngspice's devices are silent in transient, so no noise figure is given.

@@ -957,3 +957,22 @@ at which M2 carries the mean current; R takes about 1.6 us (Cp and Cs2 over M2's
 to move there, whatever the start.
 
 *Fix:* none; model_cs2 still counts cycles 4 to 6, 1.6 s of CPU a deck.
+
+The CI budget on a slower day
+-----------------------------
+
+*Seen:* the first CI run with model_mc (7aa9452) took 166.9 CPU-minutes, against 130 allowed.
+a4e67ac's decks, which had taken 107.5 CPU-minutes the day before, took 139.6 when run again
+(9ae1196) on the same day, and one ptat_settle sample deck took 31.7 s of CPU alone against about
+26 s. With every ngspice, vvp and iverilog process of the rows timed, the 21 loop decks took 87
+CPU-minutes and model_mc's 63 runs 14.6.
+
+*Cause:* most of it is the machine: the same decks took 30 % more CPU time than the day before.
+The rest is the model's mismatch run, 20 samples at each of three corners of about 12 s of CPU
+alone, and a logic bench whose model worked out its temperature terms at every step (about 110 s
+of CPU against 52).
+
+*Fix:* the model works out its temperature and supply terms only when they move (the logic bench
+64 s) and the ring's staircase is a third shorter. The run at 707f504 took 147.9 CPU-minutes,
+still over the budget, which ``signoff/pending`` holds as ``ci_budget``. Reading Cs2 two cycles
+earlier (a failure above) would have saved about 2.5 CPU-minutes and moved the model's code.

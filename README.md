@@ -41,7 +41,7 @@ device tables (`doc/tables.rst`) and the runs at the crossings of the corners (`
 
 The PTAT generator is drawn, and every transistor row below simulates its extracted netlist
 (capacitance only) with the other blocks as schematics with estimated wire loads. The figures are
-from the CI run of 2026-12-25 at commit a4e67ac on a clean clone (`spec/table.md` of `signoff run
+from the CI run of 2026-12-25 at commit 707f504 on a clean clone (`spec/table.md` of `signoff run
 signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table with its plots.
 
 | Row | Limit | Figure | Corners | Source | Status |
@@ -57,8 +57,8 @@ signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table wit
 | supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | met at tt and ff, missed at ss (stretch) |
 | powerdown_current | at most 100 nA | 6.83 nA | ff 85 C 1.32 V | transistors | met |
 | active_power | at most 20 uW | 6.25 uW | tt 27 C | transistors | met |
-| model_agreement | +-1 C | +0.29 C | tt | model against transistors | met |
-| model_mismatch_stretch | +-2.5 C | not measured | all | model | open (stretch) |
+| model_agreement | +-1 C | -0.11 C | tt | model against transistors | met |
+| model_mismatch_stretch | +-2.5 C | -0.51 to +2.67 C over 20 samples (1 of 20 past +2.5 C) | tt | model | missed (stretch) |
 | logic_bench | 0 failures | 0 | | RTL in Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
 | flow_violations | 0 | 0 | | OpenROAD flow | met |
@@ -68,6 +68,8 @@ signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table wit
 | core_area | reported | 71952 um2 (bounding box of ptat_core) | | drawn layout | reported |
 | late_fref (own row) | at most 20 us | 13 to 14 us | all | transistors | met |
 | fref_dropout (own row) | at most 50 us | 46 us | tt | transistors | met |
+| model_error (own row) | +-2.5 C | 0 to +1.87 C (ss worst, at 85 C) | all | model | met |
+| model_mismatch_corners (own row) | +-2.5 C | -0.61 to +2.92 C over 20 samples each (2 at ss and 3 at ff past +2.5 C) | ss, ff | model | missed (stretch) |
 
 Every whole-loop row reads the `loop` bench (`benches/loop.py`). At each corner it runs, in its own
 run folder and a third of the cores' worth at a time, one deck from the pd release for each
@@ -84,7 +86,8 @@ to 0.089 % (`doc/failures.rst`), so each supply figure carries about 0.3 %/V of 
 The supply row is met at every corner since XSG, the switch that empties Cs2, was narrowed to
 6 um so that its charge on Cs2 balances XSR's (`doc/failures.rst`). In that run one loop deck
 (ff, 0 C, 1.2 V) stopped on the NaN at 8.64 us and ran to its end again with a 1.8 ns cap. The planted faults
-`swapped_integrator` and `logic_valid_set_only` were caught. `signoff/ptat_core.toml` ended
+`swapped_integrator`, `logic_valid_set_only` and `ftoi_thin_ph2_switch` were caught (the last
+moved the model's error at 85 C to -3.54 C at tt and -20.9 C at ff). `signoff/ptat_core.toml` ended
 SIGNOFF PASS: lock, DRC, LVS, extraction, the core's row core_settle (13 to 15 us at the three
 corners, on the extraction), the clocks' largest coupling to the core's quiet nets (0.46 fF, cs2
 to phr2, against 0.5 fF), the planted layout fault `m2_source_on_d2`, which fails LVS, and the
@@ -229,25 +232,33 @@ and the CPU time of all its processes. On this machine (8 cores):
 | ad16d84, fitted 32-cycle windows, a third of the cores' decks at a time per loop bench, shorter dropout and core records (same verdicts) | 32 min | 175 CPU-minutes |
 | 3930f68, the start-up fault on core_settle (same verdicts) | 30 min | 164 CPU-minutes |
 | a4e67ac, loop decks at a 2 ns cap with trtol=3, edge steps 2 ns apart, the logic bench's model at 20 ns (same verdicts) | 18.6 min | 107.5 CPU-minutes |
+| 9ae1196 (a4e67ac's decks, comments only after it), run again on 2026-12-25 (same verdicts) | 23.9 min | 139.6 CPU-minutes |
+| 7aa9452, the model from its blocks, model_mc at three corners, the ftoi fault (SIGNOFF PASS hoiru and ptat_core) | 29.1 min | 166.9 CPU-minutes |
+| 707f504, the model's steps cheaper, the ring's staircase shorter (same verdicts) | 24.6 min | 147.9 CPU-minutes |
 
-The last run (GNU time around `.ci/run`: 6400 s user, 52 s system, 18 min 39 s wall) spent
-about 2 minutes on the packages, the device tables, pytest and the antenna check, 15 minutes on
-the rows of `signoff/hoiru.toml`, 1 minute on its planted faults and 1 minute on
-`signoff/ptat_core.toml` with its two faults. The three `loop` benches ran from the start of the
-rows to 12.7, 14.7 and 14.9 minutes into them (tt, ss, ff), each with two decks at a time (tt
-with the model's block decks beside them); one deck (ff, 0 C, 1.2 V) stopped on the NaN at
-8.64 us and ran again at 1.8 ns. 11 to 13 ngspice runs were under way and the load sat near 12 to
-13.5 on 8 cores for the first 7.5 minutes of the rows, then fewer as the benches ended. The
-counter's Icarus bench ended 4.2 minutes into the rows and the dropout deck 13.2 minutes.
+The runs of 2026-12-25 cost more than those of the day before for the same work: 9ae1196, whose
+decks are a4e67ac's, took 139.6 CPU-minutes against 107.5, and single decks ran slower alone too
+(a ptat_settle sample deck 31.7 s of CPU against about 26 s). 7aa9452 and 707f504 differ in little
+but the model's step, yet took 166.9 and 147.9 CPU-minutes, so a run of these sources varies by
+about a tenth from one run to the next on this machine.
 
-That is within the budget of 130 CPU-minutes and 35 minutes on 8 cores. The same sources
-(530a74a, which changes only documents after a4e67ac) confined to 2 cores (`taskset -c 0,1`
-around `.ci/run` on a clean clone, empty HOME, nothing else running) took 63.0 minutes and
-114.2 CPU-minutes (6783 s user, 67 s system), with the same verdicts and the same NaN rerun, inside
-the 120 minutes that CI allows. There each `loop` bench ran one deck at a time, and the 244 us
-dropout deck started 52 minutes into the run, near the end of the rows. The loop decks
-are most of what is left: 21 decks, 1764 us in all at about 2.05 s of CPU a us, about 60
-CPU-minutes.
+The last run (707f504, GNU time around `.ci/run`: 8782 s user, 91 s system, 24 min 37 s wall,
+exit 0) ended SIGNOFF PASS for hoiru (the 19 rows, the three faults) and for ptat_core. One loop
+deck (ff, 0 C, 1.2 V) stopped on the NaN at 8.64 us and ran again at 1.8 ns. In a run of the
+same rows at 7aa9452 with every ngspice, vvp and iverilog process timed, those processes took
+143.5 CPU-minutes: the 21 loop decks 87 (ss 31.8, ff 29.8, tt 25.3), the dropout deck 8.7, the
+three start-up decks 9.8, the 20 settling samples 11.3, the late-fref decks 3.1, model_mc 14.6
+(63 runs, each about 4.6 s of model_cs2, 4.2 s of model_dc, 3.3 s of model_ftoi and 0.5 s of
+Icarus), the model's decks at tt in the loop bench 6.8 (the two ring decks 3.7 and the core deck
+2.8 of it) and the logic bench's Icarus run 1.9 (before its model cached its terms).
+
+That is over the budget of 130 CPU-minutes, which the same decks met the day before (107.5), and
+within 35 minutes on 8 cores. Against a4e67ac's decks run on the same day (139.6), this work adds
+about 8 CPU-minutes (6 %) in the last run and 27 in the one before; `signoff/pending` holds the
+budget as `ci_budget`. On 2 cores the last measured run is that of a4e67ac's sources (530a74a,
+`taskset -c 0,1` around `.ci/run`, clean clone, empty HOME, 2026-12-24): 63.0 minutes and 114.2
+CPU-minutes. 147.9 CPU-minutes over two cores is at least 74 minutes, inside the 120 that CI
+allows; 707f504 itself was not measured on 2 cores before this was written.
 
 ## Use
 
