@@ -975,4 +975,7 @@ of CPU against 52).
 *Fix:* the model works out its temperature and supply terms only when they move (the logic bench
 64 s) and the ring's staircase is a third shorter. The run at 707f504 took 147.9 CPU-minutes,
 still over the budget, which ``signoff/pending`` holds as ``ci_budget``. Reading Cs2 two cycles
-earlier (a failure above) would have saved about 2.5 CPU-minutes and moved the model's code.
+earlier (a failure above) would have saved about 2.5 CPU-minutes and moved the model's code. The
+five model_dc temperatures of a model_mc run in one ngspice run (a loop over ``option temp``) took
+2.59 s of CPU against 3.02 s in five runs (its records were not compared): about 0.5 CPU-minutes
+over CI, not taken.
