@@ -7,8 +7,9 @@ that Cs1 takes from y in each fPTAT cycle:
     mirror Iptat = fPTAT Q1        the copy into y (model_dc), Cs1's charge at y (model_ftoi)
     y = vref + residue             the integrator's offset and Iptat over its gm (model_dc)
 
-Every figure is taken at FIT_TEMPERATURES, none of which is a temperature that the model is
-checked at, and fitted over temperature as the model's equations have it. At the corner that
+The pair's figures are taken at FIT_TEMPERATURES and Cs2's and Cs1's at SWITCH_TEMPERATURES, none
+of which is a temperature that the model is checked at, and fitted over temperature as the
+model's equations have it. At the corner that
 holds the model's agreement, the supply terms come from the same decks at 27 C and three supplies,
 and the ring, Cint and the core's timing from their own decks.
 """
