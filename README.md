@@ -235,6 +235,7 @@ and the CPU time of all its processes. On this machine (8 cores):
 | 9ae1196 (a4e67ac's decks, comments only after it), run again on 2026-12-25 (same verdicts) | 23.9 min | 139.6 CPU-minutes |
 | 7aa9452, the model from its blocks, model_mc at three corners, the ftoi fault (SIGNOFF PASS hoiru and ptat_core) | 29.1 min | 166.9 CPU-minutes |
 | 707f504, the model's steps cheaper, the ring's staircase shorter (same verdicts) | 24.6 min | 147.9 CPU-minutes |
+| 707f504 on 2 cores (`taskset -c 0,1`, same verdicts) | 68.1 min | 132.1 CPU-minutes |
 
 The runs of 2026-12-25 cost more than those of the day before for the same work: 9ae1196, whose
 decks are a4e67ac's, took 139.6 CPU-minutes against 107.5, and single decks ran slower alone too
@@ -255,10 +256,12 @@ Icarus), the model's decks at tt in the loop bench 6.8 (the two ring decks 3.7 a
 That is over the budget of 130 CPU-minutes, which the same decks met the day before (107.5), and
 within 35 minutes on 8 cores. Against a4e67ac's decks run on the same day (139.6), this work adds
 about 8 CPU-minutes (6 %) in the last run and 27 in the one before; `signoff/pending` holds the
-budget as `ci_budget`. On 2 cores the last measured run is that of a4e67ac's sources (530a74a,
-`taskset -c 0,1` around `.ci/run`, clean clone, empty HOME, 2026-12-24): 63.0 minutes and 114.2
-CPU-minutes. 147.9 CPU-minutes over two cores is at least 74 minutes, inside the 120 that CI
-allows; 707f504 itself was not measured on 2 cores before this was written.
+budget as `ci_budget`. The same sources confined to 2 cores (`taskset -c 0,1` around `.ci/run`
+on a clean clone, empty HOME, 2026-12-25; short simulations ran on the other six cores now and
+then) took 68.1 minutes
+and 132.1 CPU-minutes (7833 s user, 92 s system), with the same verdicts and the same NaN rerun,
+inside the 120 minutes that CI allows and 2 CPU-minutes over the budget: fewer runs side by side
+cost less CPU time for the same work.
 
 ## Use
 
