@@ -258,10 +258,9 @@ within 35 minutes on 8 cores. Against a4e67ac's decks run on the same day (139.6
 about 8 CPU-minutes (6 %) in the last run and 27 in the one before; `signoff/pending` holds the
 budget as `ci_budget`. The same sources confined to 2 cores (`taskset -c 0,1` around `.ci/run`
 on a clean clone, empty HOME, 2026-12-25; short simulations ran on the other six cores now and
-then) took 68.1 minutes
-and 132.1 CPU-minutes (7833 s user, 92 s system), with the same verdicts and the same NaN rerun,
-inside the 120 minutes that CI allows and 2 CPU-minutes over the budget: fewer runs side by side
-cost less CPU time for the same work.
+then) took 68.1 minutes and 132.1 CPU-minutes (7833 s user, 92 s system), with the same verdicts
+and the same NaN rerun, inside the 120 minutes that CI allows and 2 CPU-minutes over the budget:
+fewer runs side by side cost less CPU time for the same work.
 
 ## Use
 
