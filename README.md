@@ -239,9 +239,10 @@ and the CPU time of all its processes. On this machine (8 cores):
 
 The runs of 2026-12-25 cost more than those of the day before for the same work: 9ae1196, whose
 decks are a4e67ac's, took 139.6 CPU-minutes against 107.5, and single decks ran slower alone too
-(a ptat_settle sample deck 31.7 s of CPU against about 26 s). 7aa9452 and 707f504 differ in little
-but the model's step, yet took 166.9 and 147.9 CPU-minutes, so a run of these sources varies by
-about a tenth from one run to the next on this machine.
+(a ptat_settle sample deck 31.7 s of CPU against about 26 s). 7aa9452 and 707f504 differ only in
+the model's cached terms and the ring's shorter staircase, about 3 CPU-minutes by their own
+timings, yet took 166.9 and 147.9 CPU-minutes, so a run of these sources varies by about a tenth
+from one run to the next on this machine.
 
 The last run (707f504, GNU time around `.ci/run`: 8782 s user, 91 s system, 24 min 37 s wall,
 exit 0) ended SIGNOFF PASS for hoiru (the 19 rows, the three faults) and for ptat_core. One loop
