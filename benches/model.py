@@ -145,9 +145,7 @@ def model_dropout(work, parameters, settings, step=None):
     """The model's recovery in s after fref's 100 us stop, as loop_fref_dropout reads the
     transistors'."""
     text = run_model(work, parameters, settings, ["dropout"], step)
-    reference = rises(text, "fref_rise_ns")
-    gaps = np.diff(reference)
-    back = float(reference[int(np.argmax(gaps)) + 1])
+    _, back = benches.longest_gap(rises(text, "fref_rise_ns"), settings["FREF"])
     recover, _ = benches.recovery_time(rises(text, "fptat_rise_ns"), back,
                                        back + benches.DROPOUT_FINAL_DELAY, settings["FREF"],
                                        benches.DROPOUT_FINAL_CYCLES)

@@ -154,7 +154,12 @@ def wakeup_figures(data, fref, vref, vdd, release, held, window=CODE_WINDOW):
 
 def reference_gap(data, fref, vdd):
     """Last fREF rise before the longest gap and the first rise after it."""
-    reference = rising_edges(data, "v(fref)", vdd)
+    return longest_gap(rising_edges(data, "v(fref)", vdd), fref)
+
+
+def longest_gap(reference, fref):
+    """Of fREF's rises, the last before the longest gap and the first after it; the gap must be
+    a dropout of DROPOUT_MIN_CYCLES."""
     if len(reference) < 2:
         raise MeasurementError(f"{len(reference)} fref edge(s) in the record, a gap needs 2")
     gaps = np.diff(reference)

@@ -15,7 +15,6 @@ and the ring, Cint and the core's timing from their own decks.
 """
 import math
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -23,6 +22,7 @@ import numpy as np
 from hoiru import design, ngspice
 from hoiru.benches import mean_between, reference_gap, step_frequencies, thermal_voltage
 from hoiru.frequency import crossings, cycle_average, last_outside
+from hoiru.netlist import NetlistError, logical_lines
 from hoiru.waves import MeasurementError, column, read_wrdata
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -133,7 +133,8 @@ def operating_point(curves, line, fref):
             f"{current[-1] * 1e9:.4g} nA, not once"
         )
     k = int(changes[0])
-    near = slice(max(0, min(k - 1, len(current) - 4)), max(0, min(k - 1, len(current) - 4)) + 4)
+    first = max(0, min(k - 1, len(current) - 4))
+    near = slice(first, first + 4)
     x = np.log(current[near])
     fits = {name: np.polyfit(x, curves[name][near], 2) for name in ("vr", "mirror", "residue")}
 
@@ -156,6 +157,11 @@ def operating_point(curves, line, fref):
 
 # CS2 AND CS1 (MODEL_CS2, MODEL_FTOI)
 
+def cycle_span(first, last, frequency):
+    """Start of cycle first and end of cycle last, counted from SWITCH_START."""
+    return SWITCH_START + first / frequency, SWITCH_START + (last + 1) / frequency
+
+
 def cycle_charges(data, phase, vdd, frequency, cycles):
     """Charge per cycle taken from the held node, for each (first, last) range of cycles counted
     from SWITCH_START, read from the charge meter at the ends of the phase inside the range."""
@@ -164,7 +170,7 @@ def cycle_charges(data, phase, vdd, frequency, cycles):
     ends = crossings(time, column(data, phase), vdd / 2, "fall")
     charges = []
     for first, last in cycles:
-        start, stop = SWITCH_START + first / frequency, SWITCH_START + (last + 1) / frequency
+        start, stop = cycle_span(first, last, frequency)
         inside = ends[(ends > start) & (ends < stop)]
         if len(inside) < MIN_PACKETS:
             raise MeasurementError(
@@ -185,7 +191,7 @@ def cs2_capacitance(data, vdd, fref, nvt):
     V(R) of model_dc at the same current, since there R is steady."""
     charge, = cycle_charges(data, "v(phr1)", vdd, fref, (CS2_CYCLES,))
     time, level = column(data, "time"), column(data, "v(r)")
-    start, stop = SWITCH_START + CS2_CYCLES[0] / fref, SWITCH_START + (CS2_CYCLES[1] + 1) / fref
+    start, stop = cycle_span(*CS2_CYCLES, fref)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise MeasurementError(f"under 3 points of R between {start * 1e6:.3g} and {stop * 1e6:.3g} us")
@@ -204,21 +210,19 @@ def cs2_branch(netlist):
     and its wiring), whose far plate goes to vss where it sits on a node that the subcircuit does
     not have. The pair's M2 and the re-arm switch's gate on R are left out."""
     try:
-        text = open(netlist).read()
+        lines = logical_lines(open(netlist).read())
     except OSError as error:
         raise MeasurementError(f"{netlist}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    except NetlistError as error:
+        raise MeasurementError(f"{netlist}: {error}") from None
     inside, found, body = False, False, []
     ports = {"cs2", "phr1", "phr2", "r", "vss"}
     for line in lines:
-        line = re.split(r"[;$]", line, maxsplit=1)[0]
+        # logical_lines leaves the rest of a line after $ in place, which ngspice also reads as a
+        # comment
+        line = line.split("$")[0]
         fields = line.split()
-        if not fields or fields[0].startswith("*"):
+        if not fields:
             continue
         keyword = fields[0].lower()
         if keyword == ".subckt":
@@ -505,7 +509,7 @@ def block_figures(work, dc_settings, switch_settings, fref, vref, jobs=1, notes=
         slopes[t, v] = slope_voltage(curves[t, v], start["iptat"])
         names.append(write_deck(work, deck_name("cs2", t, v), "model_cs2.sp",
                                 {"ilevel": start["iptat"], "vlevel": start["vr"], "nvt": slopes[t, v]}, t, v,
-                                SWITCH_START + (CS2_CYCLES[1] + 1) / fref))
+                                cycle_span(*CS2_CYCLES, fref)[1]))
     run(work, names, jobs, notes)
     capacitances = {(t, v): cs2_capacitance(record(work, deck_name("cs2", t, v)), v, fref, slopes[t, v])
                     for t, v in switch_settings}
@@ -530,7 +534,7 @@ def block_figures(work, dc_settings, switch_settings, fref, vref, jobs=1, notes=
         clocks[t, v] = figure["mirror"] * figure["iptat"] / (CS1_UNITS * figure["cs2"] * level)
         names.append(write_deck(work, deck_name("ftoi", t, v), "model_ftoi.sp",
                                 {"vy": level, "fptat": clocks[t, v]}, t, v,
-                                SWITCH_START + (FTOI_CYCLES[1] + 1) / clocks[t, v]))
+                                cycle_span(*FTOI_CYCLES, clocks[t, v])[1]))
     run(work, names, jobs, notes)
 
     for t, v in switch_settings:

@@ -2,6 +2,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from hoiru.netlist import NetlistError, logical_lines  # noqa: E402
+
 CELL = "ptat_core"
 CLOCKS = ["phr1", "phr2"]
 QUIET = ["r", "g", "a1", "s", "cs2"]
@@ -9,10 +12,6 @@ QUIET = ["r", "g", "a1", "s", "cs2"]
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
          "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?$")
-
-
-class NetlistError(Exception):
-    pass
 
 
 def value(text):
@@ -26,21 +25,6 @@ def value(text):
 def base(net):
     """A net's name without the piece suffix that resistance extraction adds."""
     return net.split("__")[0].lower()
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"continuation with nothing before it: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def read(text, cell=CELL):

@@ -175,3 +175,11 @@ def test_a_parameter_that_the_model_lacks_fails_the_run(tmp_path):
 def test_a_parameter_that_is_not_finite_fails_the_run(tmp_path):
     with pytest.raises(MeasurementError, match="not finite: CS2_SUPPLY"):
         model.run_model(str(tmp_path), {"CS2_SUPPLY": np.inf}, SETTINGS, ["codes"])
+
+
+def test_dropout_refuses_a_run_without_a_gap(monkeypatch, tmp_path):
+    fref = [0.3e-6 + k * 1e-6 for k in range(244)]
+    text = clock_text("fref_rise_ns", fref) + clock_text("fptat_rise_ns", settling_rises(3e-6, 244e-6, 462e3, 0.0))
+    monkeypatch.setattr(model, "run_model", lambda *args, **kwargs: text)
+    with pytest.raises(MeasurementError, match="not the 10 cycles of a dropout"):
+        model.model_dropout(str(tmp_path), {}, SETTINGS)

@@ -452,3 +452,10 @@ def test_decks_that_leave_no_record_fail(tmp_path, monkeypatch):
     assert "wrdata model_core.txt" in (work / "model_core.sp").read_text()
     assert ".temp -5" in (work / "model_dc_-5c_1200mv.sp").read_text()
     assert "cs2_branch" in (work / "cs2_branch.spice").read_text()
+
+
+def test_cs2_branch_refuses_a_stray_continuation(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("+ w=1u\n" + SCHEMATIC)
+    with pytest.raises(MeasurementError, match="continuation with nothing before it"):
+        cs2_branch(str(netlist))

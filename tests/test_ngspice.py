@@ -148,17 +148,22 @@ def test_same_setting_composes_alike(corner, tmp_path, monkeypatch):
 
 # RUNS AND THE ONE RERUN
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def install_ngspice(tmp_path, monkeypatch, script):
+    """Puts script on the PATH as ngspice and returns an empty work folder."""
     tools = tmp_path / "tools"
     tools.mkdir()
     program = tools / "ngspice"
-    program.write_text(FAKE.format(python=sys.executable))
+    program.write_text(script.format(python=sys.executable))
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     work = tmp_path / "work"
     work.mkdir()
     return work
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    return install_ngspice(tmp_path, monkeypatch, FAKE)
 
 
 def write_deck(work, name, extra=""):
@@ -292,15 +297,7 @@ FAKE_DC = textwrap.dedent("""\
 
 @pytest.fixture
 def fake_dc(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    program = tools / "ngspice"
-    program.write_text(FAKE_DC.format(python=sys.executable))
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    work = tmp_path / "work"
-    work.mkdir()
-    return work
+    return install_ngspice(tmp_path, monkeypatch, FAKE_DC)
 
 
 def test_clean_dc_run(fake_dc):
