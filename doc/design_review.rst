@@ -299,3 +299,9 @@ most of a budget, and *low* where it only costs margin.
        5.3 % at 95 C at tt, by 4.0 % and 13.2 % at ff, and model_error (the project's row on
        ``model_mc.temp_error_c``, +-2.5 C at every corner) fails.
      - The fault in ``signoff/hoiru.toml``
+   * - H1
+     - Wake-up and late-fref figures rested on the decks' rshunt, vref was called a gate load,
+       and no power-up order was given, yet the core failed to start at ss with vref first.
+     - low
+     - README and datasheet say so.
+     - Documents

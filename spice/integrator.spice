@@ -13,7 +13,9 @@ XCy3 y vss cap_cmim w=22.14u l=22.14u
 XCy4 y vss cap_cmim w=22.14u l=22.14u
 
 * POWER-DOWN PRESET
-* y and vctl are held at vref so that the loop wakes balanced
+* y and vctl are held at vref so that the loop wakes balanced. At ss 0 C 1.08 V these sg13_hv
+* devices sit below threshold with vref on both sides, so in a long power-down leakage pulls y
+* and vctl well below vref and the wake-up is longer.
 XKYN y pd vref vss sg13_hv_nmos w=1u l=0.45u
 XKYP y pdb vref vdd sg13_hv_pmos w=1u l=0.45u
 XKCN vctl pd vref vss sg13_hv_nmos w=1u l=0.45u

@@ -49,13 +49,13 @@ signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table wit
 | code_typ | 1805 to 1995 | 1894.2 | tt 27 C | transistors | met |
 | code_85c | 1805 to 4095 | 2254.8 to 2280.3 | all, 85 C | transistors | met |
 | temp_error | +-2.5 C | 0 to +1.80 C (ss worst, at 85 C) | all, 1.2 V | transistors | met |
-| wakeup | at most 50 us | 19 to 30 us (30 us at ss) | all | transistors | met |
+| wakeup | at most 50 us | 19 to 30 us (30 us at ss), with the decks' rshunt | all | transistors | met |
 | settle_mismatch | at most 20 us | 15 us in each of 20 samples | ss 0 C 1.08 V | transistors | met |
-| startup | at most 20 us | 1 us (tt, ff), 15 us (ss) | all | transistors | met |
+| startup | at most 20 us | 1 us (tt, ff), 15 us (ss), vref rising with the supply | all | transistors | met |
 | integrator_stability | at least 45 deg | 86.8 to 87.7 deg | all | transistors | met |
 | supply_sensitivity | at most 2 %/V | 0.38 (tt), 0.92 (ss), 0.41 (ff), each +-0.3 of time-step error | all, 27 C | transistors | met |
 | supply_sensitivity_stretch | at most 0.8 %/V | as above | all, 27 C | transistors | met at tt and ff, missed at ss (stretch) |
-| powerdown_current | at most 100 nA | 6.83 nA | ff 85 C 1.32 V | transistors | met |
+| powerdown_current | at most 100 nA | 6.83 nA from vdd, vref's current not counted | ff 85 C 1.32 V | transistors | met |
 | active_power | at most 20 uW | 6.25 uW | tt 27 C | transistors | met |
 | model_agreement | +-1 C | -0.11 C | tt | model against transistors | met |
 | model_mismatch_stretch | +-2.5 C | -0.51 to +2.67 C over 20 samples (1 of 20 past +2.5 C) | tt | model | missed (stretch) |
@@ -66,7 +66,7 @@ signoff/hoiru.toml`). The datasheet (`doc/datasheet.rst`) has the same table wit
 | flow_hold | at least 0 ns | 0.097 ns | slow and fast | OpenROAD flow | met |
 | logic_area | reported | 8578.5 um2 (core area) | | OpenROAD flow | reported |
 | core_area | reported | 71952 um2 (bounding box of ptat_core) | | drawn layout | reported |
-| late_fref (own row) | at most 20 us | 13 to 14 us | all | transistors | met |
+| late_fref (own row) | at most 20 us | 13 to 14 us, with the decks' rshunt | all | transistors | met |
 | fref_dropout (own row) | at most 50 us | 46 us | tt | transistors | met |
 | model_error (own row) | +-2.5 C | 0 to +1.87 C (ss worst, at 85 C) | all | model | met |
 | model_mismatch_corners (own row) | +-2.5 C | -0.61 to +2.92 C over 20 samples each (2 at ss and 3 at ff past +2.5 C) | ss, ff | model | missed (stretch) |
@@ -94,6 +94,31 @@ to phr2, against 0.5 fF), the planted layout fault `m2_source_on_d2`, which fail
 planted circuit fault `dead_startup` (in the schematic and the layout), which fails core_settle at
 every corner. The hoiru configuration ended SIGNOFF PASS. `signoff/pending` still lists the parts
 not built yet, the CI budget and the antenna check's tool gap.
+
+### Conditions of the figures
+
+Every loop and core deck runs with `.options rshunt=1e12`, which puts 1 TOhm from every node to
+ground, and two figures rest on that shunt at ss 0 C 1.08 V. There the power-down presets of y
+and vctl (XKYN, XKYP, XKCN and XKCP, all sg13_hv) sit below threshold with 0.6 V on both sides,
+and the shunt holds y and vctl at vref through a long power-down. Without it, leakage pulls y and
+vctl well below vref, and the wake-up is longer than 30 us. In `ptat_late_fref` the shunt also
+re-arms the start-up while fref is absent. Without it, at ss 0 C 1.08 V the core restarts only
+regeneratively from the first fref edge, and late_fref fails there.
+
+In power-down the presets tie y and vctl to vref, so vref supplies their leakage. The power-down
+figure is the current from vdd, and the current drawn from vref is not counted in it. The `pd`
+deck at ff 85 C 1.32 V with vref's source current saved (outside CI, 2026-12-26) gave 11.6 nA
+from vref against 6.8 nA from vdd.
+
+The start-up figures are for vref rising with the supply, as `ptat_start` drives it. At power-up
+vref must rise with vdd, never ahead of it, or pd must be held high until vdd is up. While vdd is
+below a vref that is already up, vref feeds the core backwards through XKYP and the core's copy
+into y and charges the start-up node s before the core conducts, and with pd low only leakage
+discharges s. In runs outside CI (2026-12-26, the sources of d4c93e9, ss 0 C 1.08 V, vref at
+0.6 V from the start of a 100 us ramp, pd low), the PTAT generator alone reached half its current
+163 us after the ramp (169 us without the shunt), and the whole macro's fptat started 108 us
+after it, against the 20 us of the start-up row. With pd held high through the same ramp and
+released 50 us after it, fPTAT was within 1 % of its final value about 40 us after the release.
 
 ## Model
 
