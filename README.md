@@ -262,6 +262,7 @@ and the CPU time of all its processes. On this machine (8 cores):
 | 707f504, the model's steps cheaper, the ring's staircase shorter (same verdicts) | 24.6 min | 147.9 CPU-minutes |
 | 707f504 on 2 cores (`taskset -c 0,1`, same verdicts) | 68.1 min | 132.1 CPU-minutes |
 | 3b46c08, one netlist reader and the model's dropout through the shared gap finder (same verdicts and figures) | 21.8 min | 133.6 CPU-minutes |
+| d227482, documents and a comment only after 3b46c08, run on 2026-12-26 (same verdicts and figures) | 25.2 min | 153.7 CPU-minutes |
 
 The runs of 2026-12-25 cost more than those of the day before for the same work: 9ae1196, whose
 decks are a4e67ac's, took 139.6 CPU-minutes against 107.5, and single decks ran slower alone too
@@ -281,15 +282,21 @@ Icarus), the model's decks at tt in the loop bench 6.8 (the two ring decks 3.7 a
 2.8 of it) and the logic bench's Icarus run 1.9 (before its model cached its terms).
 
 That is over the budget of 130 CPU-minutes, which the same decks met the day before (107.5), and
-within 35 minutes on 8 cores. The last clean-clone run, at 3b46c08 (code refactored, figures
-unchanged), took 133.6 CPU-minutes (7927 s user, 88 s system) and 21.8 minutes, exit 0, SIGNOFF
-PASS for hoiru and ptat_core: still over the budget. Against a4e67ac's decks run on the same day (139.6), this work adds
-about 8 CPU-minutes (6 %) in the last run and 27 in the one before; `signoff/pending` holds the
-budget as `ci_budget`. The same sources confined to 2 cores (`taskset -c 0,1` around `.ci/run`
-on a clean clone, empty HOME, 2026-12-25; short simulations ran on the other six cores now and
-then) took 68.1 minutes and 132.1 CPU-minutes (7833 s user, 92 s system), with the same verdicts
-and the same NaN rerun, inside the 120 minutes that CI allows and 2 CPU-minutes over the budget:
-fewer runs side by side cost less CPU time for the same work.
+within 35 minutes on 8 cores. The clean-clone run at 3b46c08 (code refactored, figures
+unchanged) took 133.6 CPU-minutes (7927 s user, 88 s system) and 21.8 minutes, exit 0, SIGNOFF
+PASS for hoiru and ptat_core: still over the budget. Against a4e67ac's decks run on the same day
+(139.6), that work adds about 8 CPU-minutes (6 %) in the 3b46c08 run and 27 in the one before;
+`signoff/pending` holds the budget as `ci_budget`. 707f504 confined to 2 cores
+(`taskset -c 0,1` around `.ci/run` on a clean clone, empty HOME, 2026-12-25; short simulations
+ran on the other six cores now and then) took 68.1 minutes and 132.1 CPU-minutes (7833 s user,
+92 s system), with the same verdicts and the same NaN rerun, inside the 120 minutes that CI
+allows and 2 CPU-minutes over the budget: fewer runs side by side cost less CPU time for the
+same work.
+
+The last run, at d227482 on 2026-12-26 (a clean clone, empty HOME, 8 cores), differs from
+3b46c08 only in documents and one comment. It took 153.7 CPU-minutes (9116 s user, 105 s system)
+and 25.2 minutes, exit 0, with the same verdicts, figures and NaN rerun, so the same work cost
+15 % more CPU time than at 3b46c08.
 
 ## Use
 
