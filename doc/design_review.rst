@@ -301,7 +301,7 @@ most of a budget, and *low* where it only costs margin.
      - The fault in ``signoff/hoiru.toml``
    * - H1
      - Wake-up and late-fref figures rested on the decks' rshunt, vref was called a gate load,
-       and no power-up order was given, yet the core failed to start at ss with vref first.
+       and no power-up order was given, yet the core started 100 us late at ss with vref first.
      - low
-     - README and datasheet say so.
+     - Documents say so.
      - Documents
